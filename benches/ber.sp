@@ -1,0 +1,48 @@
+haber-lume bit-error run, PRBS7 through the 5 MHz channel
+* The ber driver picks the code whose fitted zero lies nearest the channel pole,
+* runs this deck and counts errors over the second PRBS7 period.
+
+.param code=0 bitrate=100e6 fchan=5e6
+.param vpp=0.1 tedge=1n tbit={1/bitrate}
+.param rsource=50 rchannel=950
+.param cchannel={1/(6.283185307*(rsource+rchannel)*fchan)}
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+.param tstop={2*127*tbit+16*tbit}
+
+.include circuits/haber_lume.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+
+* PRBS7 SOURCE AND RC CHANNEL
+.include prbs7.inc
+Rsp sp chp {rsource}
+Rsn sn chn {rsource}
+Rchp chp inp {rchannel}
+Rchn chn inn {rchannel}
+Cchp inp 0 {cchannel}
+Cchn inn 0 {cchannel}
+
+* CODE PINS THROUGH LOGIC
+Vb0 b0 0 {vdd*bit0}
+Vb1 b1 0 {vdd*bit1}
+Vb2 b2 0 {vdd*bit2}
+Xg0 code0 b0 vlogic 0 sg13g2_buf_1
+Xg1 code1 b1 vlogic 0 sg13g2_buf_1
+Xg2 code2 b2 vlogic 0 sg13g2_buf_1
+
+* DEVICE AND ITS LOAD
+Xdut inp inn code0 code1 code2 dout vdd 0 haber_lume
+Xload sink dout vlogic 0 sg13g2_buf_1
+Cwire dout 0 20f
+
+.tran 50p {tstop} 0 50p
+
+.control
+save dout vdd#branch xdut.op xdut.on
+run
+let slicer_in = v(xdut.op) - v(xdut.on)
+write ber.raw v(dout) i(vdd) slicer_in
+.endc
+.end

@@ -1,0 +1,57 @@
+haber-lume input-referred offset, whole chain at DC
+* The differential input is swept through the slicer's trip point; the trip
+* input is the chain's offset for this mismatch sample.
+
+.param code=0
+.param rsource=50 rchannel=950
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+.include circuits/haber_lume.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+
+* DIFFERENTIAL SOURCE
+Vdiff diff 0 0
+Bsp sp 0 v = {vcm_in} + v(diff)/2
+Bsn sn 0 v = {vcm_in} - v(diff)/2
+Rsp sp chp {rsource}
+Rsn sn chn {rsource}
+Rchp chp inp {rchannel}
+Rchn chn inn {rchannel}
+
+* CODE PINS THROUGH LOGIC
+Vb0 b0 0 {vdd*bit0}
+Vb1 b1 0 {vdd*bit1}
+Vb2 b2 0 {vdd*bit2}
+Xg0 code0 b0 vlogic 0 sg13g2_buf_1
+Xg1 code1 b1 vlogic 0 sg13g2_buf_1
+Xg2 code2 b2 vlogic 0 sg13g2_buf_1
+
+* DEVICE AND ITS LOAD
+Xdut inp inn code0 code1 code2 dout vdd 0 haber_lume
+Xload sink dout vlogic 0 sg13g2_buf_1
+Cwire dout 0 20f
+
+.control
+dc Vdiff -0.1 0.1 0.0002
+let trip_level = v(dout) - v(vdd)/2
+let follower = v(xdut.ap) - v(xdut.an)
+meas dc vtrip when trip_level=0 cross=1
+let eq_diff = v(xdut.eqp) - v(xdut.eqn)
+let out_diff = v(xdut.op) - v(xdut.on)
+meas dc follow_hi find follower at=0.02
+meas dc follow_lo find follower at=-0.02
+if vtrip > -0.1
+  let offset_mv = 1000 * vtrip
+  let follower_gain = (follow_hi - follow_lo) / 0.04
+  echo "offset_mv = $&offset_mv"
+  echo "follower_gain = $&follower_gain"
+  meas dc trip_ap find follower when trip_level=0 cross=1
+  meas dc trip_eq find eq_diff when trip_level=0 cross=1
+  meas dc trip_op find out_diff when trip_level=0 cross=1
+  echo "stages at trip: ap-an $&trip_ap eqp-eqn $&trip_eq op-on $&trip_op"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+import os
+import sys
+
+import numpy as np
+
+from . import stimulus
+from .bits import BitError, count_errors, prbs7
+from .eq_ac import measure_zero
+from .measure import MeasureError
+from .raw import RawError, read_raw
+from .spice import Setup, SpiceError
+
+CHANNEL_POLE = 5e6
+TEMPLATE = "benches/ber.sp"
+
+
+def nearest_code(zeros, target=CHANNEL_POLE):
+    """Code whose zero lies nearest the target; a tie goes to the lower code."""
+    if not zeros:
+        raise MeasureError("no code has a zero")
+    return min(sorted(zeros), key=lambda code: abs(zeros[code] - target))
+
+
+def main():
+    bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
+    bit_time = 1 / bitrate
+    try:
+        setup = Setup()
+        zeros = {code: measure_zero(setup, code).zero_hz for code in range(8)}
+        code = nearest_code(zeros)
+        folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate})
+        plot = read_raw(folder / "ber.raw")[0]
+        time = plot.scale
+        sent = prbs7()
+        start = len(sent) * bit_time
+        count = count_errors(time, plot["v(dout)"], setup.vdd / 2, sent, bit_time, start,
+                             max_latency_bits=stimulus.EXTRA_BITS - 2)
+        eye = count_errors(time, plot["slicer_in"], 0.0, sent, bit_time, start,
+                           max_latency_bits=stimulus.EXTRA_BITS - 2)
+        window = (time >= start) & (time <= start + len(sent) * bit_time)
+        current = -np.trapezoid(plot["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    except (SpiceError, RawError, MeasureError, BitError, OSError, ValueError) as error:
+        print(f"ber: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"zero_mhz = {zeros[code] / 1e6:.4f}")
+    print(f"errors = {count.errors}")
+    print(f"bits_right = {count.bits - count.errors}")
+    print(f"latency_bits = {count.latency_bits}")
+    print(f"eye_height_mv = {eye.height * 1e3:.3f}")
+    print(f"eye_width_ui = {eye.width_ui:.3f}")
+    print(f"dout_width_ui = {count.width_ui:.3f}")
+    print(f"power_mw = {current * setup.vdd * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
