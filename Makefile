@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test signoff pending chain stimulus clean
+.PHONY: setup test chain stimulus follower-sweep clean
 
 setup: $(BIN)/pytest
 
@@ -32,3 +32,13 @@ stimulus:
 
 clean:
 	rm -rf build
+
+# Rout trade: eq_ac at code 0 with the follower current doubled, on a copy of the tree
+follower-sweep: setup
+	rm -rf build/variants/follower2x && mkdir -p build/variants/follower2x
+	git ls-files | tar -cf - -T - | tar -xf - -C build/variants/follower2x
+	cd build/variants/follower2x && patch -s -p1 < tests/cases/follower_double_bias.patch
+	for corner in tt ss_cold ff_cold; do \
+	  PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/haber_lume.toml eq_ac --corner $$corner --at code=0 | head -1; \
+	  cd build/variants/follower2x && PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/haber_lume.toml eq_ac --corner $$corner --at code=0 | head -1; cd $(CURDIR); \
+	done

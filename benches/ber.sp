@@ -4,15 +4,17 @@ haber-lume bit-error run, PRBS7 through the 5 MHz channel
 
 .param code=0 bitrate=100e6 fchan=5e6
 .param vpp=0.1 tedge=1n tbit={1/bitrate}
+.param tramp=0 tdelay=0
 .param rsource=50 rchannel=950
 .param cchannel={1/(6.283185307*(rsource+rchannel)*fchan)}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
-.param tstop={2*127*tbit+16*tbit}
+.param tstop={tdelay+2*127*tbit+16*tbit}
 
 .include circuits/haber_lume.spice
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+* tramp above zero starts the chain from a supply ramp instead of its operating point
+Vdd vdd 0 pwl(0 {vdd*(tramp<=0)} {max(tramp,1e-12)} {vdd})
 Vlogic vlogic 0 {vdd}
 
 * PRBS7 SOURCE AND RC CHANNEL

@@ -31,6 +31,9 @@ Xg0 code0 b0 vlogic 0 sg13g2_buf_1
 Xg1 code1 b1 vlogic 0 sg13g2_buf_1
 Xg2 code2 b2 vlogic 0 sg13g2_buf_1
 
+* FOLLOWER OUTPUT PROBE
+Irout 0 xdut.ap dc 0 ac 0
+
 * DEVICE AND ITS LOAD
 Xdut inp inn code0 code1 code2 dout vdd 0 haber_lume
 Xload sink dout vlogic 0 sg13g2_buf_1
@@ -44,5 +47,13 @@ let lead_in = v(xdut.ap) - v(xdut.an)
 let lead_out = v(xdut.eqp) - v(xdut.eqn)
 let chain_out = v(xdut.op) - v(xdut.on)
 write eq_ac.raw sig lead_in lead_out chain_out
+
+* follower output resistance, 1/(gm + gmb) with the sink's ro
+alter vsp acmag=0
+alter vsn acmag=0
+alter irout acmag=1
+ac lin 1 1e6 1e6
+let rout = real(v(xdut.ap))
+echo "follower_rout_ohm = $&rout"
 .endc
 .end

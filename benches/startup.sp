@@ -74,8 +74,14 @@ foreach ramp 1u 100u
   let tib = -1
   meas tran tib when ierr=0.02 cross=last
   let iend = ierr[length(ierr)-1]
-  echo "bias current, ramp $ramp: reference $&iref A"
-  if iend < 0.02
+  let ilast = ib[length(ib)-1]
+  echo "bias current, ramp $ramp: reference $&iref A, ramped circuit ends at $&ilast A"
+  * A reference that fell into the zero-current state must not pass.
+  let iok = abs(iref) gt 1e-6
+  if iok eq 0
+    echo "bias current reference at zero current, ramp $ramp"
+  end
+  if iend < 0.02 and iok eq 1
     let s = (tib - t90)*1e6
     if s < 0
       let s = 0
@@ -89,7 +95,8 @@ foreach ramp 1u 100u
   let tcm = -1
   meas tran tcm when cerr=0.02 cross=last
   let cend = cerr[length(cerr)-1]
-  echo "eqp,eqn common mode, ramp $ramp: reference $&cmref V"
+  let clast = cm[length(cm)-1]
+  echo "eqp,eqn common mode, ramp $ramp: reference $&cmref V, ramped circuit ends at $&clast V"
   if cend < 0.02
     let s = (tcm - t90)*1e6
     if s < 0

@@ -7,20 +7,20 @@
 Xgm1 vbg vbg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 Xgm4 gd4 vbg src src sg13_lv_pmos w=16u l=0.5u ng=4  ; four copies, bulk on own source
 Xpc4 vbn vcp gd4 vdd sg13_lv_pmos w=4u l=0.5u ng=1
-Xres vdd src vss rppd w=0.5u l=46.1u b=0
-Xmn1 vbg vbn sn1 vss sg13_lv_nmos w=5u l=1u ng=1
+Xres vdd src vss rppd w=0.5u l=45.5u b=0
+Xmn1 vbg vbn sn1 vss sg13_lv_nmos w=5u l=3u ng=1
 Xmb1 sn1 vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
-Xmn2 vbn vbn sn2 vss sg13_lv_nmos w=5u l=1u ng=1
+Xmn2 vbn vbn sn2 vss sg13_lv_nmos w=5u l=3u ng=1
 Xmb2 sn2 vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
 
 * PMOS BIAS
-Xmn3 vbp vbn sn3 vss sg13_lv_nmos w=5u l=1u ng=1
+Xmn3 vbp vbn sn3 vss sg13_lv_nmos w=5u l=3u ng=1
 Xmb3 sn3 vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
 Xpb vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1      ; bias unit, 3.1 uA at tt
 
 * NMOS SINK BIAS
 Xpf vbnf vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-Xnf vbnf vbnf vss vss sg13_lv_nmos w=2u l=3u ng=2
+Xnf vbnf vbnf vss vss sg13_lv_nmos w=4u l=6u ng=4
 
 * CASCODE BIAS
 * A cascode replica on a bias current times rppd sets the folding node. The
@@ -29,7 +29,7 @@ Xnf vbnf vbnf vss vss sg13_lv_nmos w=2u l=3u ng=2
 Xpcn vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 Xncn vcn vcn vcx vss sg13_lv_nmos w=2u l=0.3u ng=1  ; cascode replica
 Xrcx vcx vss vss rppd w=0.5u l=138u b=0             ; about 0.21 V
-Xncp vcp vbn snc vss sg13_lv_nmos w=5u l=1u ng=1
+Xncp vcp vbn snc vss sg13_lv_nmos w=5u l=3u ng=1
 Xnbp snc vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
 Xpcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 
@@ -46,9 +46,9 @@ Xnr vref vref vss vss sg13_lv_nmos w=1.75u l=2u ng=1
 * EXPORTED CURRENTS
 Xsf sfc vbp vdd vdd sg13_lv_pmos w=26.1u l=2u ng=6     ; 20 uA out
 Xsfc ib_sf vcp sfc vdd sg13_lv_pmos w=8u l=0.5u ng=2
-Xamp ampc vbnf vss vss sg13_lv_nmos w=6.62u l=3u ng=5 ; 10 uA in
+Xamp ampc vbnf vss vss sg13_lv_nmos w=13.24u l=6u ng=10 ; 10 uA in
 Xampc ib_amp vcn ampc vss sg13_lv_nmos w=4u l=0.5u ng=1
-Xslc slcc vbnf vss vss sg13_lv_nmos w=6.62u l=3u ng=5 ; 10 uA in
+Xslc slcc vbnf vss vss sg13_lv_nmos w=13.24u l=6u ng=10 ; 10 uA in
 Xslcc ib_slc vcn slcc vss sg13_lv_nmos w=4u l=0.5u ng=1
 .ends bias_core
 

@@ -9,18 +9,18 @@ Xinn fn inn cs cs sg13_lv_pmos w=4u l=0.5u ng=1
 
 * FOLDING SINKS
 * Three quarters of each sink is fixed, the rest follows the common-mode loop.
-Xsfp fp vbnf vss vss sg13_lv_nmos w=3u l=3u ng=3     ; 1.5 bias units, long for offset
-Xsfn fn vbnf vss vss sg13_lv_nmos w=3u l=3u ng=3
-Xscp fp vcm vss vss sg13_lv_nmos w=1u l=3u ng=1      ; 0.5 bias unit from the CMFB
-Xscn fn vcm vss vss sg13_lv_nmos w=1u l=3u ng=1
+Xsfp fp vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6     ; 1.5 bias units, long for offset
+Xsfn fn vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6
+Xscp fp vcm vss vss sg13_lv_nmos w=1.12u l=4.5u ng=1      ; 0.5 bias unit from the CMFB
+Xscn fn vcm vss vss sg13_lv_nmos w=1.12u l=4.5u ng=1
 
 * NMOS CASCODES
 Xcnp outp vcn fp vss sg13_lv_nmos w=2u l=0.3u ng=1
 Xcnn outn vcn fn vss sg13_lv_nmos w=2u l=0.3u ng=1
 
 * PMOS LOADS
-Xlp lp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1       ; one bias unit
-Xln ln vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+Xlp lp vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2       ; one bias unit
+Xln ln vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2
 Xcpp outp vcp lp vdd sg13_lv_pmos w=2u l=0.3u ng=1
 Xcpn outn vcp ln vdd sg13_lv_pmos w=2u l=0.3u ng=1
 

@@ -1,4 +1,10 @@
 .subckt post_amp eqp eqn op on ibias vdd vss
+Xref ibias ref cas vdd vss post_amp_ref
+Xcore eqp eqn op on ctl cas ibias vdd vss post_amp_core
+Xcmfb op on ref ctl ibias vdd vss post_amp_cmfb
+.ends
+
+.subckt post_amp_ref ibias ref cas vdd vss
 * BIAS
 XMPB ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
@@ -7,10 +13,6 @@ XMPB ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XRT vdd ref vss rppd w=0.5u l=300u b=0
 XRM ref cas vss rppd w=0.5u l=130u b=0
 XRB cas vss vss rppd w=0.5u l=32u b=0
-
-* AMPLIFIER AND CMFB
-Xcore eqp eqn op on ctl cas ibias vdd vss post_amp_core
-Xcmfb op on ref ctl ibias vdd vss post_amp_cmfb
 
 * WIRE LOADS
 XCw_ref ref vss cparasitic c=2f
@@ -23,29 +25,32 @@ XCw_cas cas vss cparasitic c=2f
 XMPT tail ibias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * PAIR
-* 10 um2 a device for about 1 mV offset sigma, which keeps Cgs near 60 fF.
+* 22 um2 a device for about 0.66 mV offset sigma, most of the amplifier's total. The extra
+* width also raises gm/Id, which lets the loads take more of the current from the sinks.
 * op is on the eqn side, so op - on follows eqp - eqn.
-XMP1 d1 eqp tail tail sg13_lv_pmos w=40u l=0.25u ng=8
-XMP2 d2 eqn tail tail sg13_lv_pmos w=40u l=0.25u ng=8
+XMP1 d1 eqp tail tail sg13_lv_pmos w=88u l=0.25u ng=16
+XMP2 d2 eqn tail tail sg13_lv_pmos w=88u l=0.25u ng=16
 
 * CASCODES
 * The cascodes keep the pair's Cgd off the outputs and its Miller gain near 2.
-XMC1 on cas d1 d1 sg13_lv_pmos w=12u l=0.13u ng=4
-XMC2 op cas d2 d2 sg13_lv_pmos w=12u l=0.13u ng=4
+XMC1 on cas d1 d1 sg13_lv_pmos w=20u l=0.2u ng=4 ; 4 um2, their Vt moves the pair's Vsd and current
+XMC2 op cas d2 d2 sg13_lv_pmos w=20u l=0.2u ng=4
 
 * LOADS
-XRL1 op vss vss rppd w=1u l=44u b=0
-XRL2 on vss vss rppd w=1u l=44u b=0
+XRL1 op vss vss rppd w=1.5u l=50u b=0 ; 1.5 um wide for about a quarter less mismatch than 1 um
+XRL2 on vss vss rppd w=1.5u l=50u b=0
 
 * CM SINKS
 * Long and in strong inversion, because their mismatch reaches the outputs at full gain.
-XMN1 op ctl vss vss sg13_lv_nmos w=12u l=2u ng=2
-XMN2 on ctl vss vss sg13_lv_nmos w=12u l=2u ng=2
+* At a fixed current their offset share falls as 1/L, so 4 um halves it against 2 um.
+XMN1 op ctl vss vss sg13_lv_nmos w=20u l=4u ng=2
+XMN2 on ctl vss vss sg13_lv_nmos w=20u l=4u ng=2
 
 * NEUTRALIZATION
-* Sized for the residual Cgd (1 + gm/gmc) of the pair against the output gain.
-XCN1 op eqp cap_cmim w=1.8u l=1.8u
-XCN2 on eqn cap_cmim w=1.8u l=1.8u
+* Each cap takes about (A - 1) CN off the input, which holds the wider pair near 160 fF a
+* side at tt and 200 fF at ff_cold. They also load the outputs, which keeps them this small.
+XCN1 op eqp cap_cmim w=2.5u l=2.5u
+XCN2 on eqn cap_cmim w=2.5u l=2.5u
 
 * WIRE LOADS
 XCw_op op vss cparasitic c=3f

@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 
@@ -21,18 +22,24 @@ def nearest_code(zeros, target=CHANNEL_POLE):
     return min(sorted(zeros), key=lambda code: abs(zeros[code] - target))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PRBS7 bit-error run of the whole chain")
+    parser.add_argument("--ramp", type=float, default=0.0,
+                        help="start from a supply ramp of this many seconds instead of the operating point")
+    args = parser.parse_args(argv)
     bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
     bit_time = 1 / bitrate
+    # after a ramp, the data starts once the bias has had 5 us to settle
+    delay = args.ramp + 5e-6 if args.ramp > 0 else 0.0
     try:
         setup = Setup()
         zeros = {code: measure_zero(setup, code).zero_hz for code in range(8)}
         code = nearest_code(zeros)
-        folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate})
+        folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "tramp": args.ramp, "tdelay": delay})
         plot = read_raw(folder / "ber.raw")[0]
         time = plot.scale
         sent = prbs7()
-        start = len(sent) * bit_time
+        start = delay + len(sent) * bit_time
         count = count_errors(time, plot["v(dout)"], setup.vdd / 2, sent, bit_time, start,
                              max_latency_bits=stimulus.EXTRA_BITS - 2)
         eye = count_errors(time, plot["slicer_in"], 0.0, sent, bit_time, start,

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -37,6 +38,13 @@ def responses(run_folder):
     return freq, lead, chain
 
 
+def follower_rout(run_folder):
+    found = re.findall(r"^follower_rout_ohm = (\S+)", (run_folder / "run.log").read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError("the deck printed no single follower_rout_ohm")
+    return float(found[0])
+
+
 def measure_zero(setup, code):
     """Fit the code's zero from the lead response; the channel pole does not enter it."""
     folder = setup.run(f"zero_code{code}", TEMPLATE, {"code": code, "fchan": nominal_zero(code)})
@@ -53,6 +61,7 @@ def main():
         freq, _, chain = responses(folder)
         bandwidth = bandwidth_3db(freq, chain)
         peaking = peaking_db(freq, chain)
+        rout = follower_rout(folder)
     except (SpiceError, RawError, MeasureError, OSError, ValueError) as error:
         print(f"eq_ac: {error}", file=sys.stderr)
         return 1
@@ -63,6 +72,7 @@ def main():
     print(f"zero_error_pct = {zero_error_pct(fit.zero_hz, code):.3f}")
     print(f"bw_ratio = {bandwidth / fit.zero_hz:.3f}")
     print(f"peaking_db = {peaking:.3f}")
+    print(f"follower_rout_ohm = {rout:.1f}")
     return 0
 
 

@@ -9,7 +9,7 @@ OUTPUT = Path(__file__).resolve().parent.parent / "benches" / "prbs7.inc"
 
 
 def source_line(name, node, sign, bits):
-    """PWL source with times and levels as parameter expressions of tbit, tedge, vcm_in and vpp."""
+    """PWL source with times and levels as parameter expressions of tbit, tedge, tdelay, vcm_in and vpp."""
     level = {1: f"{{vcm_in{sign}vpp/4}}", 0: f"{{vcm_in{'-' if sign == '+' else '+'}vpp/4}}"}
     points = [f"0 {level[bits[0]]}"]
     for index in range(1, len(bits)):
@@ -19,7 +19,7 @@ def source_line(name, node, sign, bits):
     lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(points), 6):
         lines.append("+ " + " ".join(points[start:start + 6]))
-    lines.append("+ )")
+    lines.append("+ ) td={tdelay}")
     return "\n".join(lines)
 
 

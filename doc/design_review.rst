@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only
+the requirements and the plan and worked failing cases through it by hand. A
+second reading of the plan later added two cases on the benches. The table
+keeps every finding, what the design does about it and which test or run in
+this project shows it. "Open" means the run exists but the row is not met yet,
+and the reason stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - gm1 and gm2 wired in the same sense give a right-half-plane zero with
+       the same magnitude response, so every magnitude row passes on a broken
+       chain.
+     - serious
+     - gm2 units wired inp = outp = eqp, gm1 crossed. ``eq_ac`` fits the
+       complex lead response and prints no figure for a negative DC gain or a
+       right-half-plane zero. It prints ``lead_dc_gain`` beside each figure.
+     - pytest ``test_right_half_plane_zero_fails`` and
+       ``test_same_magnitude_different_sign_told_apart``; planted fault
+       ``gm1_uncrossed`` (``tests/faults/gm1_uncrossed.patch``) must fail
+       ``eq_bandwidth``. Done.
+   * - 2
+     - op,on left to I R rises to 0.63 to 0.70 V at ss_hot and starves the
+       post_amp pair and the slicer tail.
+     - serious
+     - post_amp has its own output CMFB to 0.35 vdd (0.40 V at 1.14 V). The
+       slicer bench drives the slicer through post_amp at each corner, and
+       ``headroom`` prints op,on against the slicer preamp's input range.
+     - ``headroom`` and ``slicer`` at every corner in ``signoff run``; ``ber``
+       at ss_hot. Done.
+   * - 3
+     - The follower's Rout adds Rout gm2 Ca to the lead's time constant, which
+       costs code 0 about a tenth of its ratio at 350 ohm.
+     - serious
+     - 80 um followers at 600 uA a side, 1/(gm + gmb) near 110 ohm at tt.
+     - ``eq_ac`` code 0 at every corner; ``make follower-sweep`` repeats code 0
+       with the follower sinks doubled (recorded in ``doc/trade.rst``). Done.
+   * - 4
+     - A post_amp pair sized for its offset share loads eqp,eqn with about
+       0.44 pF, and code 0 falls under 8x.
+     - serious
+     - post_amp cascodes keep its Miller gain near 2, and cross-coupled
+       neutralization caps take the rest. Cp and offset are sized as one trade.
+     - ``eq_ac`` code 0 and ``offset`` at tt on the same netlist, side by side
+       in ``doc/trade.rst``. Open: offset_sigma is over its limit.
+   * - 5
+     - A model that takes only the unit's gm, ro and Cout misses most of Cp and
+       is 22 to 31% off.
+     - serious
+     - The model bench will measure Cp as Im(Y)/w at eqp,eqn with the bank,
+       post_amp and slicer attached.
+     - Not built yet (``model`` in ``signoff/pending``).
+   * - 6
+     - Start-up timed against its own final value passes a bias stuck at zero.
+     - serious
+     - The reference comes from a separate operating point of a core built
+       without ``bias_start``. A node that never enters its band prints no
+       figure.
+     - Planted fault ``dead_startup`` must fail ``bias_startup``; ``startup``
+       at every corner, both ramps. Done.
+   * - 7
+     - On a fast ramp at ss_cold, eqp,eqn can rise toward vdd before the CMFB
+       has gain and stay latched.
+     - serious
+     - The CMFB drives the unit sinks from the reference side of its PMOS
+       sense pair, so eqp,eqn high turns the sinks harder on.
+     - ``startup`` times the eqp,eqn common mode at every corner and both
+       ramps. The ``ber`` run from a supply ramp at ss_cold is not run yet.
+   * - 8
+     - The RC product alone moves the zero +23.5% at ff_cold, which leaves
+       little of the 30% for gm tracking.
+     - minor
+     - Unit gm centred low at tt (48.3 uS), tail and sinks biased from the
+       same constant-gm core.
+     - ``zero_accuracy`` at every corner, all codes. Done.
+   * - 9
+     - The follower gain of 0.83 to 0.9 divides every later offset, so the
+       offset table is optimistic.
+     - minor
+     - The offset bench prints the measured follower gain beside offset_mv,
+       and the trade uses it.
+     - ``offset`` at tt prints ``follower_gain``. Done.
+   * - 10
+     - ``zero_accuracy`` and the model row are one-sided. A 2.8 pF step built
+       in place of 1.4 pF puts code 1's zero 34% low, which a signed error
+       passes.
+     - serious
+     - ``zero_error_pct`` is the magnitude of the error.
+     - pytest ``test_zero_error_is_a_magnitude`` (a zero 32% low must read
+       over 30). The model's ``bw_error_pct`` comes with the model.
+   * - 11
+     - A slicer bench that toggles between -10 and +10 mV meets 2 ns while the
+       real step from the post_amp's full level takes twice as long.
+     - serious
+     - ``slicer`` drives the slicer through post_amp from -33 mV to +10 mV and
+       from +33 mV to -10 mV, and prints both delays.
+     - ``slicer`` at every corner. Done.

@@ -1,0 +1,45 @@
+# haber-lume
+
+haber-lume is the post-equalizer and data slicer of a visible-light receiver in IHP SG13G2. A white LED limits the TIA's differential output to a bandwidth between 0.7 and 5 MHz. haber-lume cancels that pole with a Gm-C lead whose zero is set by a 3-bit code, widens the bandwidth at least eightfold and slices the result into CMOS bits at 100 Mb/s, from -40 to 105 C on a 1.14 to 1.32 V supply. Every block is transistor level on sg13_lv MOS, rppd and cap_cmim.
+
+```
+ inp,inn ──► sf_buffer ──ap,an──► lead: gm1 + Ca(code) + 12 x gm2 ──eqp,eqn──► post_amp ──op,on──► slicer ──► dout
+  0.9 V CM    NMOS followers        H(s) = (gm1 + sCa) / (gm2 + s(Ca + Cp))        gain ~10       preamp, gain stage,
+                                    zero gm1/Ca, pole gm2/(Ca + Cp)                                 sg13g2_inv_1
+ code[2:0] ──► cap_bank (1.59 pF + k x 1.4 pF a side)
+ gm_core: 13 gm_unit, eqp,eqn CMFB, constant-gm bias_gen with start-up; it biases every other block
+```
+
+The lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) becomes the new bandwidth. Because gm2 is twelve copies of the gm1 unit, the widening is 12 Ca/(Ca + Cp), a ratio of matched parts that the process corner hardly moves. The lead's DC gain of 1/12 is partly restored by post_amp.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands do all set-up on a fresh machine of the project's kind (they make a Python virtual environment in `build/venv` with numpy, scipy and pytest):
+
+```
+make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right, power and eye
+make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
+```
+
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer` and the top `haber_lume` |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup` |
+| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS7 error count) and the drivers of the two-step benches |
+| `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
+| `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Design review table, the Cp and offset trade, and notes on design failures |
+
+## Benches
+
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp` and `benches/ber.sp` with the corner's models. The other benches are plain decks.
+
+The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
