@@ -44,6 +44,7 @@ Cwire dout 0 20f
 .control
 save dout vdd#branch xdut.op xdut.on
 run
+rusage time
 let slicer_in = v(xdut.op) - v(xdut.on)
 write ber.raw v(dout) i(vdd) slicer_in
 .endc

@@ -1,4 +1,4 @@
-* startup: gm_core bias and eqp,eqn common mode after a supply ramp
+haber-lume start-up: bias current, eqp,eqn and op,on common modes after a supply ramp
 .param tramp=1u
 
 * GM_CORE WITHOUT ITS START-UP, FOR THE REFERENCE
@@ -20,34 +20,48 @@ Xgm2k eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
 Xgm2l eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
 .ends core_nostart
 
-* LOADS OF THE BIAS PINS AND THE LEAD
-.subckt core_load ap an eqp eqn ib_sf ib_amp ib_slc vdd vss
-Xsfd ib_sf ib_sf vss vss sg13_lv_nmos w=4u l=1u ng=2
-Xampd ib_amp ib_amp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-Xslcd ib_slc ib_slc vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-Xca ap eqp cparasitic c=2p
-Xcb an eqn cparasitic c=2p
-.ends core_load
+* CHAIN AROUND A CORE
+* The bias current is read as the current into sf_buffer's ibias pin, through
+* a 0 V source between the sense ports.
+.subckt chain_nostart inp inn sense_in sense_out dout vdd vss
+Xbuffer inp inn ap an sense_out vdd vss sf_buffer
+Xg0 code vss vdd vss sg13g2_buf_1
+Xbank ap an eqp eqn code code code vdd vss cap_bank
+Xcore ap an eqp eqn sense_in ib_amp ib_slc vdd vss core_nostart
+Xamp eqp eqn op on ib_amp vdd vss post_amp
+Xslicer op on dout ib_slc vdd vss slicer
+.ends chain_nostart
 
-* RAMPED CIRCUIT
+* RAMPED CHAIN
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
-Vap ap 0 0.42
-Van an 0 0.42
-Xdut ap an eqp eqn ib_sf ib_amp ib_slc vdd 0 gm_core
+Vin vin 0 {vcm_in}
+Rinp vin inp 1k
+Rinn vin inn 1k
+Xbuffer inp inn ap an sfm vdd 0 sf_buffer
 Vsf ib_sf sfm 0
-Xload ap an eqp eqn sfm ib_amp ib_slc vdd 0 core_load
+Xg0 code 0 vdd 0 sg13g2_buf_1
+Xbank ap an eqp eqn code code code vdd 0 cap_bank
+Xcore ap an eqp eqn ib_sf ib_amp ib_slc vdd 0 gm_core
+Xamp eqp eqn op on ib_amp vdd 0 post_amp
+Xslicer op on dout ib_slc vdd 0 slicer
+Xload sink dout vdd 0 sg13g2_buf_1
+Cwire dout 0 20f
 
 * REFERENCE
 * The nodeset steers the operating point away from the zero-current state,
 * which is also a solution of the core without its start-up.
 Vddr vddr 0 {vdd}
-Xref ap an eqpr eqnr ib_sfr ib_ampr ib_slcr vddr 0 core_nostart
-Vsfr ib_sfr sfr 0
-Xrload ap an eqpr eqnr sfr ib_ampr ib_slcr vddr 0 core_load
-.nodeset v(xref.vbn)=0.4 v(xref.vbg)={vdd-0.45} v(xref.vbp)={vdd-0.55} v(xref.vcp)={vdd-0.85} v(xref.vcn)=0.53
+Vinr vinr 0 {vcm_in}
+Rinpr vinr inpr 1k
+Rinnr vinr innr 1k
+Xref inpr innr sfr sfmr doutr vddr 0 chain_nostart
+Vsfr sfr sfmr 0
+Xloadr sinkr doutr vddr 0 sg13g2_buf_1
+Cwirer doutr 0 20f
+.nodeset v(xref.xcore.vbn)=0.4 v(xref.xcore.vbg)={vdd-0.45} v(xref.xcore.vbp)={vdd-0.55} v(xref.xcore.vcp)={vdd-0.85} v(xref.xcore.vcn)=0.53
 
 .control
-save vdd eqp eqn eqpr eqnr vsf#branch vsfr#branch
+save vdd eqp eqn op on xref.eqp xref.eqn xref.op xref.on vsf#branch vsfr#branch
 
 * SLOW AND FAST RAMPS
 foreach ramp 1u 100u
@@ -63,7 +77,7 @@ foreach ramp 1u 100u
   let ibr = i(vsfr)
   let iref = ibr[0]
   let cm = (v(eqp) + v(eqn))/2
-  let cmr = (v(eqpr) + v(eqnr))/2
+  let cmr = (v(xref.eqp) + v(xref.eqn))/2
   let cmref = cmr[0]
   let ierr = abs(ib - iref)/abs(iref)
   let cerr = abs(cm - cmref)
@@ -105,6 +119,26 @@ foreach ramp 1u 100u
     echo "settle_us = $&s"
   else
     echo "eqp,eqn common mode never settled, ramp $ramp"
+  end
+
+  * op,on common mode, 20 mV band
+  let ocm = (v(op) + v(on))/2
+  let ocmr = (v(xref.op) + v(xref.on))/2
+  let ocmref = ocmr[0]
+  let oerr = abs(ocm - ocmref)
+  let tocm = -1
+  meas tran tocm when oerr=0.02 cross=last
+  let oend = oerr[length(oerr)-1]
+  let olast = ocm[length(ocm)-1]
+  echo "op,on common mode, ramp $ramp: reference $&ocmref V, ramped circuit ends at $&olast V"
+  if oend < 0.02
+    let s = (tocm - t90)*1e6
+    if s < 0
+      let s = 0
+    end
+    echo "settle_us = $&s"
+  else
+    echo "op,on common mode never settled, ramp $ramp"
   end
 end
 .endc

@@ -3,11 +3,13 @@
 * BETA MULTIPLIER
 * Xgm1 is a copy of the unit input device at the same current, so the unit gm
 * follows 1/R of Xres. The NMOS mirror is built from self-cascodes and Xgm4
-* has a cascode, which hold the current against the supply.
-Xgm1 vbg vbg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-Xgm4 gd4 vbg src src sg13_lv_pmos w=16u l=0.5u ng=4  ; four copies, bulk on own source
+* has a cascode, which hold the current against the supply. The drains of Xmn1
+* and Xmn3 follow the supply, so their upper devices are long: their output
+* conductance sets how long the bias takes to settle on a slow supply ramp.
+Xgm1 vbg vbg vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2
+Xgm4 gd4 vbg src src sg13_lv_pmos w=24u l=0.5u ng=8  ; four copies, bulk on own source
 Xpc4 vbn vcp gd4 vdd sg13_lv_pmos w=4u l=0.5u ng=1
-Xres vdd src vss rppd w=0.5u l=45.5u b=0
+Xres vdd src vss rppd w=0.5u l=48.0u b=0
 Xmn1 vbg vbn sn1 vss sg13_lv_nmos w=5u l=3u ng=1
 Xmb1 sn1 vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
 Xmn2 vbn vbn sn2 vss sg13_lv_nmos w=5u l=3u ng=1

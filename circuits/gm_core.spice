@@ -13,7 +13,7 @@ Xdis sd sd vss vss sg13_lv_nmos w=8u l=3u ng=8      ; matches the drain voltage 
 * SINK CONTROL
 * The sinks are driven from the reference side, so eqp,eqn high turns them
 * harder on and a power-up with eqp,eqn near vdd pulls itself down.
-Xdio vcm vcm vss vss sg13_lv_nmos w=8u l=3u ng=8     ; half the tail at balance, 1:8 to each sink
+Xdio vcm vcm vss vss sg13_lv_nmos w=8u l=3u ng=8     ; half the tail at balance, about 1:11 to each sink
 .ends gm_cmfb
 
 .subckt gm_core ap an eqp eqn ib_sf ib_amp ib_slc vdd vss

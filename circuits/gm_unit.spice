@@ -4,14 +4,17 @@
 * The pair bulk is tied to its common source in its own n-well, which keeps the
 * threshold free of body effect and gives the input common mode its headroom.
 Xtail cs vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2     ; two bias units, 6.2 uA at tt
-Xinp fp inp cs cs sg13_lv_pmos w=4u l=0.5u ng=1       ; 2 um2 for offset, 16.6 fF of input
-Xinn fn inn cs cs sg13_lv_pmos w=4u l=0.5u ng=1
+Xinp fp inp cs cs sg13_lv_pmos w=6u l=0.5u ng=2       ; 3 um2 for offset, the pair is most of it
+Xinn fn inn cs cs sg13_lv_pmos w=6u l=0.5u ng=2
 
 * FOLDING SINKS
-* Three quarters of each sink is fixed, the rest follows the common-mode loop.
-Xsfp fp vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6     ; 1.5 bias units, long for offset
+* About four fifths of each sink is fixed, the rest follows the common-mode loop.
+* The sinks gain area at their old current density, so they still saturate
+* under the folding node at ss_hot. The loop's share is kept small because
+* its gates slow the vcm node of the common-mode loop.
+Xsfp fp vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6   ; 1.625 bias units
 Xsfn fn vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6
-Xscp fp vcm vss vss sg13_lv_nmos w=1.12u l=4.5u ng=1      ; 0.5 bias unit from the CMFB
+Xscp fp vcm vss vss sg13_lv_nmos w=1.12u l=4.5u ng=1 ; 0.375 bias unit from the CMFB
 Xscn fn vcm vss vss sg13_lv_nmos w=1.12u l=4.5u ng=1
 
 * NMOS CASCODES
@@ -19,7 +22,9 @@ Xcnp outp vcn fp vss sg13_lv_nmos w=2u l=0.3u ng=1
 Xcnn outn vcn fn vss sg13_lv_nmos w=2u l=0.3u ng=1
 
 * PMOS LOADS
-Xlp lp vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2       ; one bias unit
+* Four times the area of the bias diode at its W/L, less 2.5% of width because
+* the longer channel carries a little more current.
+Xlp lp vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2     ; one bias unit
 Xln ln vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2
 Xcpp outp vcp lp vdd sg13_lv_pmos w=2u l=0.3u ng=1
 Xcpn outn vcp ln vdd sg13_lv_pmos w=2u l=0.3u ng=1

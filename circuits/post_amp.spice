@@ -8,10 +8,18 @@ Xcmfb op on ref ctl ibias vdd vss post_amp_cmfb
 * BIAS
 XMPB ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
-* REFERENCE
-* Divider from vdd: ref at 0.35 vdd for the output common mode, cas at 0.07 vdd for the cascodes.
-XRT vdd ref vss rppd w=0.5u l=300u b=0
-XRM ref cas vss rppd w=0.5u l=130u b=0
+* OUTPUT CM REFERENCE
+* A copy of the bias current through rppd and a weak-inversion NMOS diode: the
+* diode falls with temperature as the I R drop rises, which holds ref within
+* 0.40 to 0.47 V over the corners without following vdd. A divider from vdd
+* follows a slow supply ramp and leaves op,on unsettled 5 us after it.
+XMPR ref ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XRR ref mid vss rppd w=0.5u l=22u b=0
+XMNR mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2
+
+* CASCODE GATES
+* About 0.07 vdd; the cascode gate only needs to sit low.
+XRT vdd cas vss rppd w=0.5u l=430u b=0
 XRB cas vss vss rppd w=0.5u l=32u b=0
 
 * WIRE LOADS
@@ -25,11 +33,11 @@ XCw_cas cas vss cparasitic c=2f
 XMPT tail ibias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 
 * PAIR
-* 22 um2 a device for about 0.66 mV offset sigma, most of the amplifier's total. The extra
+* 33 um2 a device for about 0.5 mV offset sigma, most of the amplifier's total. The extra
 * width also raises gm/Id, which lets the loads take more of the current from the sinks.
 * op is on the eqn side, so op - on follows eqp - eqn.
-XMP1 d1 eqp tail tail sg13_lv_pmos w=88u l=0.25u ng=16
-XMP2 d2 eqn tail tail sg13_lv_pmos w=88u l=0.25u ng=16
+XMP1 d1 eqp tail tail sg13_lv_pmos w=132u l=0.25u ng=24
+XMP2 d2 eqn tail tail sg13_lv_pmos w=132u l=0.25u ng=24
 
 * CASCODES
 * The cascodes keep the pair's Cgd off the outputs and its Miller gain near 2.
@@ -47,10 +55,10 @@ XMN1 op ctl vss vss sg13_lv_nmos w=20u l=4u ng=2
 XMN2 on ctl vss vss sg13_lv_nmos w=20u l=4u ng=2
 
 * NEUTRALIZATION
-* Each cap takes about (A - 1) CN off the input, which holds the wider pair near 160 fF a
-* side at tt and 200 fF at ff_cold. They also load the outputs, which keeps them this small.
-XCN1 op eqp cap_cmim w=2.5u l=2.5u
-XCN2 on eqn cap_cmim w=2.5u l=2.5u
+* Each cap takes about (A - 1) CN off the input, scaled with the pair's Cgd. They also
+* load the outputs, which keeps them this small.
+XCN1 op eqp cap_cmim w=3.05u l=3.05u
+XCN2 on eqn cap_cmim w=3.05u l=3.05u
 
 * WIRE LOADS
 XCw_op op vss cparasitic c=3f

@@ -1,12 +1,13 @@
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
 
 from . import stimulus
 from .bits import BitError, count_errors, prbs7
-from .eq_ac import measure_zero
+from .eq_ac import fit_code
 from .measure import MeasureError
 from .raw import RawError, read_raw
 from .spice import Setup, SpiceError
@@ -16,10 +17,14 @@ TEMPLATE = "benches/ber.sp"
 
 
 def nearest_code(zeros, target=CHANNEL_POLE):
-    """Code whose zero lies nearest the target; a tie goes to the lower code."""
+    """Code whose zero lies nearest the target; a tie goes to the lower code.
+
+    The zero's magnitude is compared, so a lead with a wrong sign still runs
+    and shows its errors in the bit count.
+    """
     if not zeros:
         raise MeasureError("no code has a zero")
-    return min(sorted(zeros), key=lambda code: abs(zeros[code] - target))
+    return min(sorted(zeros), key=lambda code: abs(abs(zeros[code]) - target))
 
 
 def main(argv=None):
@@ -33,10 +38,13 @@ def main(argv=None):
     delay = args.ramp + 5e-6 if args.ramp > 0 else 0.0
     try:
         setup = Setup()
-        zeros = {code: measure_zero(setup, code).zero_hz for code in range(8)}
+        zeros = {code: fit_code(setup, code)[2].zero_hz for code in range(8)}
         code = nearest_code(zeros)
         folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "tramp": args.ramp, "tdelay": delay})
         plot = read_raw(folder / "ber.raw")[0]
+        analysis = re.findall(r"Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
+        if len(analysis) != 1:
+            raise MeasureError("the transient's log gives no single analysis time")
         time = plot.scale
         sent = prbs7()
         start = delay + len(sent) * bit_time
@@ -58,6 +66,7 @@ def main(argv=None):
     print(f"eye_height_mv = {eye.height * 1e3:.3f}")
     print(f"eye_width_ui = {eye.width_ui:.3f}")
     print(f"dout_width_ui = {count.width_ui:.3f}")
+    print(f"transient_cpu_s = {float(analysis[0]):.1f}")
     print(f"power_mw = {current * setup.vdd * 1e3:.4f}")
     return 0
 

@@ -101,3 +101,8 @@ def test_eye_width_shrinks_with_jitter():
     time = np.arange(0, len(bits) * BIT, 0.05e-9)
     count = count_errors(time, np.interp(time, times, levels), 0.6, sent, BIT, 127 * BIT)
     assert count.width_ui == pytest.approx(0.8, abs=0.02)
+
+
+def test_nearest_code_by_magnitude_of_a_wrong_sign_zero():
+    zeros = {0: -4.8e6, 1: -2.6e6, 7: -0.7e6}
+    assert nearest_code(zeros) == 0
