@@ -43,16 +43,18 @@ and the reason stands in ``signoff/pending``.
        costs code 0 about a tenth of its ratio at 350 ohm.
      - serious
      - 80 um followers at 600 uA a side, 1/(gm + gmb) near 110 ohm at tt.
-     - ``eq_ac`` code 0 at every corner; ``make follower-sweep`` repeats code 0
-       with the follower sinks doubled (recorded in ``doc/trade.rst``). Done.
+     - ``eq_ac`` prints ``follower_rout_ohm`` at every code and corner (121 ohm
+       at tt, 156 ohm at ss_cold); ``make follower-sweep`` repeats code 0 with
+       the follower current doubled, recorded in ``doc/trade.rst``. Done.
    * - 4
      - A post_amp pair sized for its offset share loads eqp,eqn with about
        0.44 pF, and code 0 falls under 8x.
      - serious
      - post_amp cascodes keep its Miller gain near 2, and cross-coupled
        neutralization caps take the rest. Cp and offset are sized as one trade.
-     - ``eq_ac`` code 0 and ``offset`` at tt on the same netlist, side by side
-       in ``doc/trade.rst``. Open: offset_sigma is over its limit.
+     - ``eq_ac`` code 0 and ``offset`` at tt on the same netlist, three sizings
+       side by side in ``doc/trade.rst``. Both rows are met: code 0 at 8.73x
+       at ff_cold, offset sigma 16.5 mV. Done.
    * - 5
      - A model that takes only the unit's gm, ro and Cout misses most of Cp and
        is 22 to 31% off.
@@ -74,8 +76,10 @@ and the reason stands in ``signoff/pending``.
      - serious
      - The CMFB drives the unit sinks from the reference side of its PMOS
        sense pair, so eqp,eqn high turns the sinks harder on.
-     - ``startup`` times the eqp,eqn common mode at every corner and both
-       ramps. The ``ber`` run from a supply ramp at ss_cold is not run yet.
+     - ``startup`` times the bias current and the eqp,eqn and op,on common
+       modes at every corner and both ramps. ``signoff sim
+       signoff/haber_lume.toml ber_ramp --corner ss_cold`` runs the whole chain
+       from a 1 us ramp, outside CI. BER_RAMP_RESULT
    * - 8
      - The RC product alone moves the zero +23.5% at ff_cold, which leaves
        little of the 30% for gm tracking.
@@ -97,11 +101,16 @@ and the reason stands in ``signoff/pending``.
      - serious
      - ``zero_error_pct`` is the magnitude of the error.
      - pytest ``test_zero_error_is_a_magnitude`` (a zero 32% low must read
-       over 30). The model's ``bw_error_pct`` comes with the model.
+       over 30). Done for the zero. The model's ``bw_error_pct`` and its Cp
+       (Im(Y)/w less Ca) come with the model, and the rule stands in the
+       ``model`` row of ``signoff/pending``.
    * - 11
      - A slicer bench that toggles between -10 and +10 mV meets 2 ns while the
        real step from the post_amp's full level takes twice as long.
      - serious
      - ``slicer`` drives the slicer through post_amp from -33 mV to +10 mV and
        from +33 mV to -10 mV, and prints both delays.
-     - ``slicer`` at every corner. Done.
+     - ``slicer`` at every corner. At ss_hot the real step reads 1.75 ns and
+       a +/-10 mV toggle 1.87 ns, so this slicer's preamp is fast enough that
+       the case does not lengthen its delay, and the bench keeps the real
+       step. Done.

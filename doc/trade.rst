@@ -31,22 +31,54 @@ the lead's DC gain. Every figure below is from the schematic with wire loads.
      - 8.95
      - 18.9
    * - Unit pair 3 um2, post_amp pair 33 um2 (the design now)
-     - 0.38
-     - 9.23
-     - 8.45
-     - 15.4
+     - 0.37
+     - 9.29
+     - 8.73
+     - 16.5
 
 The first row is after the capacitor-bank fix in
-``doc/notes/cap_bank_unused_units.rst``. The runs are ``eq_ac`` at code 0 and
-``offset`` with 30 fixed-seed samples, through ``signoff sim``.
+``doc/notes/cap_bank_unused_units.rst``. The first two rows are ``eq_ac`` at
+code 0 and ``offset`` with 30 fixed-seed samples through ``signoff sim``; the
+last row is the whole ``signoff run signoff/haber_lume.toml``.
 
 In the second row the lead's own share, read at the trip point as
 ap - 12.06 (eqp - eqn), was 9.3 mV at ap, and post_amp with the slicer was
 0.93 mV at eqp,eqn. The unit's offset is now mostly its input pair, so the
 last step grew the pair of every unit and the post_amp pair together. It keeps
-5.6% over the 8x limit at the worst corner and 14% under the 18 mV limit.
+9% over the 8x limit at the worst corner (ff_cold, where cap_cmim is 10% low
+and the device capacitance is not) and 8% under the 18 mV limit.
 Drawing the core will add wiring to Cp, which the budget holds at 30 fF a side.
 
 The follower's 1/(gm + gmb) stands in series with Ca inside the lead's time
-constant. ``eq_ac`` prints it (``follower_rout_ohm``, 116 to 122 ohm), and
-``make follower-sweep`` repeats code 0 with the follower current doubled.
+constant. ``eq_ac`` prints it as ``follower_rout_ohm``. ``make follower-sweep``
+repeats code 0 on a copy of the tree with the follower sinks doubled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rout (ohm)
+     - Code-0 ratio
+     - Rout, current doubled (ohm)
+     - Code-0 ratio, current doubled
+   * - tt
+     - 120.7
+     - 9.285
+     - 76.6
+     - 9.425
+   * - ss_cold
+     - 155.6
+     - 9.633
+     - 98.7
+     - 9.809
+   * - ff_cold
+     - 120.8
+     - 8.725
+     - 76.0
+     - 8.872
+
+Doubling the follower current buys under 2% of ratio for about 1.2 mW more
+(twice 500 uA a side at 1.2 V, computed, not simulated), which
+the 2.8 mW limit cannot carry, so the followers stay at their present current.
+At ss_cold the constant-gm bias runs about a third low and Rout reaches 156
+ohm, above the 150 ohm of the plan's budget, with the ratio still at 9.6.

@@ -14,7 +14,26 @@ The lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) becom
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/haber_lume.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet). Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst and best cases.
+
+| Figure | Limit | tt | Worst, corner |
+|---|---|---|---|
+| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.29x, 10.72x | 8.73x, ff_cold code 0 |
+| Peaking, codes 0 and 7 | at most 1 dB | 0 dB | 0 dB |
+| Zero error against 50 uS / (2 pi Ca), all codes | at most 30% | 2.8 to 4.2% | 25.2%, ff_cold code 0 |
+| Bit errors, PRBS7 at 100 Mb/s through the 5 MHz channel | 0 | 0 | 0 at every corner |
+| Bits right over one PRBS7 period | 127 | 127 | 127 at every corner |
+| Supply power while receiving | at most 2.8 mW | 1.82 mW | (tt only) |
+| Slicer delay at 10 mV overdrive from the full opposite level | at most 3 ns | 1.15, 1.52 ns | 1.75 ns, ss_hot |
+| Input-referred offset sigma, 30 fixed-seed samples | at most 18 mV | 16.5 mV | (tt only) |
+| Input common-mode headroom (ap,an; eqp,eqn; op,on) | at least 50 mV | 214 mV | 69 mV, ss_cold (op,on) |
+| Phase margin of every loop | at least 60 deg | 79.8 deg | 77.6 deg, ff_cold |
+| Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 3.0 us | 3.75 us, ss_cold |
+| Model against the equalized bandwidth | at most 15% | not built | |
+| Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
+| Stretch: tenfold equalization | at least 10x | 9.29x | 8.73x, missed |
+
+The eye at the slicer input (op,on) over the counted period is 63 mV high and 0.98 UI wide at tt, and 46 mV and 0.92 UI at ff_cold (`ber`). The longest bench is the `ber` transient, 395 s of ngspice analysis time on one thread at ss_hot; the whole `signoff run` took 10 minutes on 8 cores (63 CPU minutes).
 
 ## Running it
 
