@@ -12,7 +12,7 @@ haber-lume loop gains: eqp,eqn common mode, gm2 array, post_amp output common mo
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * CHAIN WITH ITS LOOPS OPEN
-* vcmo is the lead CMFB output and vcmi the units' CM input; eqpi,eqni are the
+* vcmo is the Gm-C lead CMFB output and vcmi the units' CM input; eqpi,eqni are the
 * gm2 gates; ctlo is the post_amp CMFB output and ctli its sink gates.
 .subckt chain_open inp inn code0 code1 code2 vcmo vcmi eqpi eqni eqp eqn ctlo ctli vdd vss
 Xbuffer inp inn ap an ib_sf vdd vss sf_buffer

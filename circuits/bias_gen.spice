@@ -18,7 +18,7 @@ Xmb2 sn2 vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
 * PMOS BIAS
 Xmn3 vbp vbn sn3 vss sg13_lv_nmos w=5u l=3u ng=1
 Xmb3 sn3 vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
-Xpb vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1      ; bias unit, 3.1 uA at tt
+Xpb vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1      ; bias unit, about 3 uA at tt
 
 * NMOS SINK BIAS
 Xpf vbnf vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1

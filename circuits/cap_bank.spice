@@ -40,7 +40,7 @@ XCwn eqn vss cparasitic c=4f
 .ends cap_bank
 
 * One switched 1.4 pF step. The switch sits on the eqp side so that an unused unit leaves only
-* a small drain junction on the lead's output node. An unused unit is shorted to ap rather than
+* a small drain junction on the Gm-C lead's output node. An unused unit is shorted to ap rather than
 * grounded, because a grounded one loads the follower with its full 1.4 pF through the reset
 * switch and puts a pole near 100 MHz into the code-0 response.
 .subckt cap_unit a eq sel off vss

@@ -3,7 +3,7 @@
 * TAIL AND INPUT PAIR
 * The pair bulk is tied to its common source in its own n-well, which keeps the
 * threshold free of body effect and gives the input common mode its headroom.
-Xtail cs vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2     ; two bias units, 6.2 uA at tt
+Xtail cs vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2     ; two bias units
 Xinp fp inp cs cs sg13_lv_pmos w=6u l=0.5u ng=2       ; 3 um2 for offset, the pair is most of it
 Xinn fn inn cs cs sg13_lv_pmos w=6u l=0.5u ng=2
 

@@ -39,7 +39,7 @@ and the reason stands in ``signoff/pending``.
      - ``headroom`` and ``slicer`` at every corner in ``signoff run``; ``ber``
        at ss_hot. Done.
    * - 3
-     - The follower's Rout adds Rout gm2 Ca to the lead's time constant, which
+     - The follower's Rout adds Rout gm2 Ca to the Gm-C lead's time constant, which
        costs code 0 about a tenth of its ratio at 350 ohm.
      - serious
      - 80 um followers at 600 uA a side, 1/(gm + gmb) near 110 ohm at tt.
@@ -79,7 +79,9 @@ and the reason stands in ``signoff/pending``.
      - ``startup`` times the bias current and the eqp,eqn and op,on common
        modes at every corner and both ramps. ``signoff sim
        signoff/haber_lume.toml ber_ramp --corner ss_cold`` runs the whole chain
-       from a 1 us ramp, outside CI. BER_RAMP_RESULT
+       from a 1 us ramp, outside CI: at ss_cold it received the counted PRBS7
+       period with no error and a 67 mV eye at op,on, as from its operating
+       point (926 s of ngspice analysis time, schematic). Done.
    * - 8
      - The RC product alone moves the zero +23.5% at ff_cold, which leaves
        little of the 30% for gm tracking.

@@ -5,12 +5,12 @@ The gm2 input pairs and the post_amp pair carry both the capacitance Cp at
 eqp,eqn, which sets how far code 0 widens the bandwidth, and most of the
 chain's offset. An offset at eqp,eqn refers to the input multiplied by 12 and
 divided by the follower gain (0.845 at tt), and the twelve gm2 units and gm1
-add their offsets in power, so the lead refers about sqrt(13) times a unit's
+add their offsets in power, so the Gm-C lead refers about sqrt(13) times a unit's
 offset to ap,an. Both figures were therefore sized once, on the same netlist,
 with ``eq_ac`` at code 0 and ``offset`` at tt.
 
 Cp is taken from the fitted lead at tt, (Ca + Cp)/Ca = fz / (fp K), where K is
-the lead's DC gain. Every figure below is from the schematic with wire loads.
+the Gm-C lead's DC gain. Every figure below is from the schematic with wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The first row is after the capacitor-bank fix in
 code 0 and ``offset`` with 30 fixed-seed samples through ``signoff sim``; the
 last row is the whole ``signoff run signoff/haber_lume.toml``.
 
-In the second row the lead's own share, read at the trip point as
+In the second row the Gm-C lead's own share, read at the trip point as
 ap - 12.06 (eqp - eqn), was 9.3 mV at ap, and post_amp with the slicer was
 0.93 mV at eqp,eqn. The unit's offset is now mostly its input pair, so the
 last step grew the pair of every unit and the post_amp pair together. It keeps
@@ -49,7 +49,7 @@ last step grew the pair of every unit and the post_amp pair together. It keeps
 and the device capacitance is not) and 8% under the 18 mV limit.
 Drawing the core will add wiring to Cp, which the budget holds at 30 fF a side.
 
-The follower's 1/(gm + gmb) stands in series with Ca inside the lead's time
+The follower's 1/(gm + gmb) stands in series with Ca inside the Gm-C lead's time
 constant. ``eq_ac`` prints it as ``follower_rout_ohm``. ``make follower-sweep``
 repeats code 0 on a copy of the tree with the follower sinks doubled:
 

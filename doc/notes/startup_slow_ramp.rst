@@ -9,7 +9,9 @@ current kept drifting while the supply finished its ramp.
 
 Fix: the upper self-cascode devices of the mirror and the cascode bias
 (``Xmn1``, ``Xmn2``, ``Xmn3``, ``Xncp``) went from L = 1 to 3 um, which took the
-sensitivity to 0.33 and the slow-ramp figure to about 4 us at ss_cold.
+sensitivity to 0.33 (a DC sweep of the bias current against supply at ss_cold,
+not kept as a bench). ``startup`` in the whole ``signoff run`` now gives at
+most 3.75 us, at ss_cold.
 
 On the slow ramp the core also starts from leakage at about 0.4 V of supply,
 before the start-up detector is active, so the planted dead start-up is caught

@@ -10,7 +10,7 @@ haber-lume is the post-equalizer and data slicer of a visible-light receiver in 
  gm_core: 13 gm_unit, eqp,eqn CMFB, constant-gm bias_gen with start-up; it biases every other block
 ```
 
-The lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) becomes the new bandwidth. Because gm2 is twelve copies of the gm1 unit, the widening is 12 Ca/(Ca + Cp), a ratio of matched parts that the process corner hardly moves. The lead's DC gain of 1/12 is partly restored by post_amp.
+The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) becomes the new bandwidth. Because gm2 is twelve copies of the gm1 unit, the widening is 12 Ca/(Ca + Cp), a ratio of matched parts that the process corner hardly moves. The Gm-C lead's DC gain of 1/12 is partly restored by post_amp.
 
 ## Results
 
