@@ -29,7 +29,6 @@ class Setup:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.folder.mkdir(parents=True, exist_ok=True)
         self._write_spiceinit()
@@ -69,9 +68,7 @@ class Setup:
         (work / "run.sp").write_text("\n".join(deck) + "\n")
         for old in work.glob("*.raw"):
             old.unlink()
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=3600
-        )
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (work / "run.log").write_text(log)
         bad = [line for line in log.splitlines() if FATAL.match(line.strip())]
