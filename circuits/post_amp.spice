@@ -10,8 +10,8 @@ XMPB ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * OUTPUT CM REFERENCE
 * A copy of the bias current through rppd and a weak-inversion NMOS diode: the
-* diode falls with temperature as the I R drop rises, which holds ref within
-* 0.40 to 0.47 V over the corners without following vdd. A divider from vdd
+* diode falls with temperature as the I R drop rises, which holds op,on within
+* 0.37 to 0.43 V over the corners without following vdd. A divider from vdd
 * follows a slow supply ramp and leaves op,on unsettled 5 us after it.
 XMPR ref ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XRR ref mid vss rppd w=0.5u l=22u b=0

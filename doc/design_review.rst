@@ -33,9 +33,11 @@ and the reason stands in ``signoff/pending``.
      - op,on left to I R rises to 0.63 to 0.70 V at ss_hot and starves the
        post_amp pair and the slicer tail.
      - serious
-     - post_amp has its own output CMFB to 0.35 vdd (0.40 V at 1.14 V). The
-       slicer bench drives the slicer through post_amp at each corner, and
-       ``headroom`` prints op,on against the slicer preamp's input range.
+     - post_amp has its own output CMFB to a reference made from its bias
+       current through rppd and a weak-inversion diode, which holds op,on at
+       0.37 to 0.43 V over the corners. The slicer bench drives the slicer
+       through post_amp at each corner, and ``headroom`` prints op,on against
+       the slicer preamp's input range.
      - ``headroom`` and ``slicer`` at every corner in ``signoff run``; ``ber``
        at ss_hot. Done.
    * - 3
