@@ -44,7 +44,7 @@ make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the parts still to come (the drawn gm_core, the model, their planted faults, the crossing runs and the datasheet).
 
 ## Layout of the repository
 
