@@ -38,7 +38,7 @@ def main(argv=None):
     delay = args.ramp + 5e-6 if args.ramp > 0 else 0.0
     try:
         setup = Setup()
-        zeros = {code: fit_code(setup, code)[2].zero_hz for code in range(8)}
+        zeros = {code: fit_code(setup, code).zero_hz for code in range(8)}
         code = nearest_code(zeros)
         folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "tramp": args.ramp, "tdelay": delay})
         plot = read_raw(folder / "ber.raw")[0]

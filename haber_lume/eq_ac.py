@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .measure import MeasureError, bandwidth_3db, fit_lead, lead_zero, peaking_db
+from .measure import MeasureError, bandwidth_3db, check_lead, fit_lead, peaking_db
 from .raw import RawError, read_raw
 from .spice import Setup, SpiceError
 
@@ -49,14 +49,14 @@ def fit_code(setup, code):
     """Signed fit of the code's lead response; the channel pole does not enter it."""
     folder = setup.run(f"zero_code{code}", TEMPLATE, {"code": code, "fchan": nominal_zero(code)})
     freq, lead, _ = responses(folder)
-    return freq, lead, fit_lead(freq, lead, fit_band(code))
+    return fit_lead(freq, lead, fit_band(code))
 
 
 def main():
     code = int(float(os.environ.get("SIGNOFF_CODE", "0")))
     try:
         setup = Setup()
-        freq, lead, fit = fit_code(setup, code)
+        fit = fit_code(setup, code)
     except (SpiceError, RawError, MeasureError, OSError, ValueError) as error:
         print(f"eq_ac: {error}", file=sys.stderr)
         return 1
@@ -65,7 +65,7 @@ def main():
     print(f"lead_dc_gain = {fit.gain:.5f}")
     print(f"lead_pole_mhz = {fit.pole_hz / 1e6:.3f}")
     try:
-        checked = lead_zero(freq, lead, fit_band(code))
+        check_lead(fit)
     except MeasureError as error:
         # An inverting lead or a right-half-plane zero has the right magnitude
         # response, so the rows get no figure at all rather than a plausible one.
@@ -73,7 +73,7 @@ def main():
         return 0
 
     try:
-        folder = setup.run(f"chain_code{code}", TEMPLATE, {"code": code, "fchan": checked.zero_hz})
+        folder = setup.run(f"chain_code{code}", TEMPLATE, {"code": code, "fchan": fit.zero_hz})
         freq, _, chain = responses(folder)
         bandwidth = bandwidth_3db(freq, chain)
         peaking = peaking_db(freq, chain)
@@ -82,8 +82,8 @@ def main():
         print(f"eq_ac: {error}", file=sys.stderr)
         return 1
 
-    print(f"zero_error_pct = {zero_error_pct(checked.zero_hz, code):.3f}")
-    print(f"bw_ratio = {bandwidth / checked.zero_hz:.3f}")
+    print(f"zero_error_pct = {zero_error_pct(fit.zero_hz, code):.3f}")
+    print(f"bw_ratio = {bandwidth / fit.zero_hz:.3f}")
     print(f"peaking_db = {peaking:.3f}")
     print(f"follower_rout_ohm = {rout:.1f}")
     return 0

@@ -68,7 +68,11 @@ def fit_lead(freq, response, band=None):
 
 def lead_zero(freq, response, band=None, max_residual=0.05):
     """Zero frequency of a lead, which must be non-inverting and left-half-plane."""
-    fit = fit_lead(freq, response, band)
+    return check_lead(fit_lead(freq, response, band), max_residual)
+
+
+def check_lead(fit, max_residual=0.05):
+    """Refuse a fit that is poor, inverting or has its zero in the right half-plane."""
     if fit.residual > max_residual:
         raise MeasureError(f"first-order fit misses by {100 * fit.residual:.1f}%")
     if fit.gain <= 0:

@@ -10,7 +10,8 @@ resistance at its gate, was closing a second path around the array.
 
 The TIA in front of haber-lume is modelled as the RC channel, whose capacitor
 holds the follower gates at high frequency. The deck now feeds the followers
-through the channel at the code's nominal zero, and the margin is 82.9 degrees
-at code 0 and 93.4 at code 7 (tt, schematic). A TIA with a resistive output
+through the channel at the code's nominal zero, and the margin is 80.4 degrees
+at code 0 and 92.8 at code 7 (``loops`` in the whole ``signoff run``, tt,
+schematic). A TIA with a resistive output
 above a few hundred ohms at 100 MHz and more would need its own check against
 this loop, so the input's source impedance belongs in the datasheet.
