@@ -85,6 +85,7 @@ Vcti ctlib ctlob dc 0
 Icti 0 ctlib dc 0 ac 0
 
 .control
+echo "netlist: gm_core rebuilt here from its schematic subcircuits, never the extracted layout"
 foreach level 0 7
   alterparam code = $level
   reset

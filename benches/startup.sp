@@ -61,6 +61,7 @@ Cwirer doutr 0 20f
 .nodeset v(xref.xcore.vbn)=0.4 v(xref.xcore.vbg)={vdd-0.45} v(xref.xcore.vbp)={vdd-0.55} v(xref.xcore.vcp)={vdd-0.85} v(xref.xcore.vcn)=0.53
 
 .control
+echo "netlist: ramped chain with the listed gm_core (extracted once drawn), reference core rebuilt from its schematic subcircuits"
 save vdd eqp eqn op on xref.eqp xref.eqn xref.op xref.on vsf#branch vsfr#branch
 
 * SLOW AND FAST RAMPS

@@ -114,3 +114,55 @@ def peaking_db(freq, response):
     """Highest magnitude over the DC value, in dB, zero for a monotonic fall."""
     freq, response, reference = dc_reference(freq, response)
     return float(max(0.0, 20 * np.log10(np.max(np.abs(response)) / reference)))
+
+
+@dataclass
+class Step:
+    size: float  # final less initial value, signed
+    overshoot_pct: float  # beyond the final value, in the step's direction
+    settle: float  # from the step to the last exit from the band, seconds
+
+
+def step_response(time, wave, start, stop, band=0.02):
+    """Overshoot and settling of a step that begins at start, judged up to stop.
+
+    The final value is the time average over the last tenth of the window. A
+    wave that leaves the band there, or drifts by more than the band across it,
+    has not settled and gives no figure.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape:
+        raise MeasureError("time and wave differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("wave holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    if not time[0] < start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"step window {start:.4g} to {stop:.4g} s lies outside the wave")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError("too few points inside the step window")
+
+    initial = float(np.interp(start, time, wave))
+    tail_start = stop - (stop - start) / 10
+    tail = (time >= tail_start) & (time <= stop)
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("too few points to take the final value")
+    final = float(np.trapezoid(wave[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    size = final - initial
+    if size == 0 or abs(size) < 1e-6 * max(abs(initial), abs(final)):
+        raise MeasureError("the wave shows no step")
+
+    if np.ptp(wave[tail]) > band * abs(size):
+        raise MeasureError("the wave still drifts at the end of its window")
+
+    window_time, window = time[inside], wave[inside]
+    overshoot = max(0.0, float(np.max(np.sign(size) * (window - final)))) / abs(size) * 100
+    outside = np.nonzero(np.abs(window - final) > band * abs(size))[0]
+    if len(outside) == 0:
+        return Step(size, overshoot, 0.0)
+    last = outside[-1]
+    if window_time[last] >= tail_start:
+        raise MeasureError("the step has not settled inside its window")
+    return Step(size, overshoot, float(window_time[last + 1] - start))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from haber_lume.eq_ac import nominal_zero, zero_error_pct
-from haber_lume.measure import MeasureError, bandwidth_3db, fit_lead, lead_zero, peaking_db
+from haber_lume.measure import MeasureError, bandwidth_3db, fit_lead, lead_zero, peaking_db, step_response
 from haber_lume.raw import read_raw
 
 FREQ = np.logspace(3, 9, 241)
@@ -116,3 +116,65 @@ def test_nominal_zeros():
         assert nominal_zero(code) / 1e6 == pytest.approx(zero, abs=0.006)
     with pytest.raises(ValueError):
         nominal_zero(8)
+
+
+STEP_TIME = np.linspace(0, 2e-6, 4001)
+
+
+def first_order_step(tau, size=1.0, start=100e-9, offset=0.3):
+    late = np.clip(STEP_TIME - start, 0, None)
+    return offset + size * (1 - np.exp(-late / tau))
+
+
+def second_order_step(zeta, f_natural, start=100e-9):
+    late = np.clip(STEP_TIME - start, 0, None)
+    wn = 2 * np.pi * f_natural
+    wd = wn * np.sqrt(1 - zeta**2)
+    return 1 - np.exp(-zeta * wn * late) * (np.cos(wd * late) + zeta / np.sqrt(1 - zeta**2) * np.sin(wd * late))
+
+
+def test_first_order_step_settles_in_four_time_constants():
+    tau = 20e-9
+    step = step_response(STEP_TIME, first_order_step(tau), 100e-9, 2e-6)
+    assert step.size == pytest.approx(1.0, rel=1e-4)
+    assert step.overshoot_pct == pytest.approx(0, abs=1e-6)
+    assert step.settle == pytest.approx(tau * np.log(50), rel=0.02)
+
+
+def test_step_settling_factor_of_two():
+    slow = step_response(STEP_TIME, first_order_step(40e-9), 100e-9, 2e-6)
+    fast = step_response(STEP_TIME, first_order_step(20e-9), 100e-9, 2e-6)
+    assert slow.settle == pytest.approx(2 * fast.settle, rel=0.03)
+
+
+def test_second_order_overshoot():
+    # zeta 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)), 16.3%
+    step = step_response(STEP_TIME, second_order_step(0.5, 10e6), 100e-9, 2e-6)
+    assert step.overshoot_pct == pytest.approx(16.3, abs=0.2)
+    lighter = step_response(STEP_TIME, second_order_step(0.7, 10e6), 100e-9, 2e-6)
+    assert lighter.overshoot_pct == pytest.approx(4.6, abs=0.2)
+
+
+def test_falling_step_keeps_its_sign():
+    wave = 1.0 - second_order_step(0.5, 10e6)
+    step = step_response(STEP_TIME, wave, 100e-9, 2e-6)
+    assert step.size == pytest.approx(-1.0, rel=1e-3)
+    assert step.overshoot_pct == pytest.approx(16.3, abs=0.2)
+
+
+def test_unsettled_step_fails():
+    with pytest.raises(MeasureError):
+        step_response(STEP_TIME, first_order_step(1e-6), 100e-9, 2e-6)
+
+
+def test_garbled_step_fails():
+    wave = first_order_step(20e-9)
+    wave[300] = np.nan
+    with pytest.raises(MeasureError):
+        step_response(STEP_TIME, wave, 100e-9, 2e-6)
+    with pytest.raises(MeasureError):
+        step_response(STEP_TIME, wave[:-5], 100e-9, 2e-6)
+    with pytest.raises(MeasureError):
+        step_response(STEP_TIME, np.full_like(STEP_TIME, 0.3), 100e-9, 2e-6)
+    with pytest.raises(MeasureError):
+        step_response(STEP_TIME, first_order_step(20e-9), 100e-9, 3e-6)
