@@ -64,6 +64,8 @@ def main():
     print(f"zero_mhz = {fit.zero_hz / 1e6:.4f}")
     print(f"lead_dc_gain = {fit.gain:.5f}")
     print(f"lead_pole_mhz = {fit.pole_hz / 1e6:.3f}")
+    # (Ca + Cp) / Ca = fz / (fp K), whatever the unit gm
+    print(f"cp_over_ca = {fit.zero_hz / (fit.pole_hz * fit.gain) - 1:.4f}")
     try:
         check_lead(fit)
     except MeasureError as error:
