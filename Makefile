@@ -5,7 +5,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test chain stimulus follower-sweep clean
+.PHONY: setup test chain stimulus follower-sweep crossings yield clean
 
 setup: $(BIN)/pytest
 
@@ -42,3 +42,50 @@ follower-sweep: setup
 	  PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/haber_lume.toml eq_ac --corner $$corner --at code=0 | head -1; \
 	  cd build/variants/follower2x && PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/haber_lume.toml eq_ac --corner $$corner --at code=0 | head -1; cd $(CURDIR); \
 	done
+
+# OUTSIDE CI: CROSSINGS AND MISMATCH YIELD
+# Each sweep keeps what signoff sim printed in build/<sweep>/*.txt and goes on past a missed row.
+# signoff sim exits 1 for a missed row as for a failed run, so crossings exits 1 when either happens.
+# In yield the bit errors and offsets are the data, so its runs are judged by yield_record alone,
+# which fails on a missing run or figure.
+CORES ?= 4
+SIGNOFF_SIM = PATH=$(CURDIR)/$(BIN):$$PATH signoff sim
+
+CROSSINGS ?= ss_cold,ff_hot,ss_hot_fast_rc,ff_cold_slow_rc
+CROSSING_BENCHES ?= eq_ac headroom loops startup slicer
+# ber at the crossing with the lowest code-0 bandwidth
+BER_CROSSING ?= ff_hot
+
+crossings: setup
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF_SIM) sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j $(CORES) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
+	  cat build/crossings/$$bench.txt; \
+	done; \
+	if [ -n "$(BER_CROSSING)" ]; then \
+	  $(SIGNOFF_SIM) sweeps/crossings.toml ber --corner $(BER_CROSSING) --at bitrate=100e6 -j $(CORES) \
+	    --out build/crossings/ber > build/crossings/ber.txt 2>&1 || status=1; \
+	  cat build/crossings/ber.txt; \
+	fi; \
+	exit $$status
+
+# signoff sim takes 0 samples or at least 2
+SAMPLES ?= 20
+YIELD_CORNERS ?= tt,ff_cold
+INPUT_OFFSETS ?= -0.04,-0.035,-0.03,-0.025,-0.02,-0.015,-0.01,0.01,0.015,0.02,0.025,0.03,0.035,0.04
+
+yield: setup
+	@mkdir -p build/yield; status=0; \
+	$(SIGNOFF_SIM) sweeps/yield.toml offset --corner $(YIELD_CORNERS) --samples 0 -j $(CORES) \
+	  --out build/yield/offset_nominal > build/yield/offset_nominal.txt 2>&1; \
+	$(SIGNOFF_SIM) sweeps/yield.toml offset --corner $(YIELD_CORNERS) --samples $(SAMPLES) -j $(CORES) \
+	  --out build/yield/offset > build/yield/offset.txt 2>&1; \
+	$(SIGNOFF_SIM) sweeps/yield.toml ber --corner $(YIELD_CORNERS) --samples $(SAMPLES) --at bitrate=100e6 -j $(CORES) \
+	  --out build/yield/ber > build/yield/ber.txt 2>&1; \
+	$(SIGNOFF_SIM) sweeps/yield.toml ber --corner $(YIELD_CORNERS) --samples 0 --at bitrate=100e6 \
+	  --at input_offset=$(INPUT_OFFSETS) -j $(CORES) --out build/yield/margin > build/yield/margin.txt 2>&1; \
+	$(BIN)/python -m haber_lume.yield_record build/yield --corners $(YIELD_CORNERS) --samples $(SAMPLES) \
+	  --input-offsets=$(INPUT_OFFSETS) > build/yield/record.txt || status=1; \
+	cat build/yield/record.txt; \
+	exit $$status

@@ -5,6 +5,7 @@ haber-lume bit-error run, PRBS7 through the 5 MHz channel
 .param code=0 bitrate=100e6 fchan=5e6
 .param vpp=0.1 tedge=1n tbit={1/bitrate}
 .param tramp=0 tdelay=0
+.param input_offset=0 ; static differential offset at the source, inp above inn
 .param rsource=50 rchannel=950
 .param cchannel={1/(6.283185307*(rsource+rchannel)*fchan)}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}

@@ -43,6 +43,10 @@ let eq_diff = v(xdut.eqp) - v(xdut.eqn)
 let out_diff = v(xdut.op) - v(xdut.on)
 meas dc follow_hi find follower at=0.02
 meas dc follow_lo find follower at=-0.02
+* op,on with the ber bench's first bit at the input, to pair its mismatch samples with these
+meas dc op_first_bit find out_diff at=-0.05
+let op_first_bit_mv = 1000 * op_first_bit
+echo "op_first_bit_mv = $&op_first_bit_mv"
 if vtrip > -0.1
   let offset_mv = 1000 * vtrip
   let follower_gain = (follow_hi - follow_lo) / 0.04

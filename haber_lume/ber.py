@@ -66,6 +66,10 @@ def main(argv=None):
     print(f"eye_height_mv = {eye.height * 1e3:.3f}")
     print(f"eye_width_ui = {eye.width_ui:.3f}")
     print(f"dout_width_ui = {count.width_ui:.3f}")
+    if args.ramp <= 0:
+        # op,on at the operating point, first bit at the input; offset.sp prints the same
+        # figure, so a mismatch sample can be matched between the two benches
+        print(f"op_first_bit_mv = {plot['slicer_in'][0] * 1e3:.4f}")
     print(f"transient_cpu_s = {float(analysis[0]):.1f}")
     print(f"power_mw = {current * setup.vdd * 1e3:.4f}")
     return 0

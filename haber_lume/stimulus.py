@@ -9,8 +9,9 @@ OUTPUT = Path(__file__).resolve().parent.parent / "benches" / "prbs7.inc"
 
 
 def source_line(name, node, sign, bits):
-    """PWL source with times and levels as parameter expressions of tbit, tedge, tdelay, vcm_in and vpp."""
-    level = {1: f"{{vcm_in{sign}vpp/4}}", 0: f"{{vcm_in{'-' if sign == '+' else '+'}vpp/4}}"}
+    """PWL source with times and levels as parameter expressions of tbit, tedge, tdelay, vcm_in, input_offset and vpp."""
+    other = "-" if sign == "+" else "+"
+    level = {1: f"{{vcm_in{sign}input_offset/2{sign}vpp/4}}", 0: f"{{vcm_in{sign}input_offset/2{other}vpp/4}}"}
     points = [f"0 {level[bits[0]]}"]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
