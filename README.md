@@ -44,6 +44,8 @@ make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
+Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset. Their records are in `doc/crossings.rst` and `doc/yield.rst`.
+
 `make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the parts still to come (the drawn gm_core, the model, their planted faults, the crossing runs and the datasheet).
 
 ## Layout of the repository
@@ -54,8 +56,9 @@ make test       # tests: pytest, then signoff run on every configuration, then s
 | `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup` |
 | `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS7 error count) and the drivers of the two-step benches |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
+| `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`), which include `signoff/haber_lume.toml` |
 | `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table, the Cp and offset trade, and notes on design failures |
+| `doc/` | Design review table, the Cp and offset trade, the crossings and yield records, and notes on design failures |
 
 ## Benches
 
