@@ -34,7 +34,7 @@ Xload z dout vdd vss sg13g2_buf_1
 Xwire dout vss cparasitic c=20f
 
 .control
-save v(op) v(on) v(dout) v(vdd)
+save v(op) v(on) v(dout) v(vdd) v(xslicer.out)
 
 * POST_AMP GAIN AND OUTPUT OFFSET
 dc vtest -2m 2m 0.1m
@@ -76,6 +76,16 @@ let vd_start_mv = vd_start * 1000
 let vd_over_mv = vd_over * 1000
 echo "vdiff_start_mv = $&vd_start_mv"
 echo "vdiff_over_mv = $&vd_over_mv"
+
+* LEVELS OF OUT
+* out drives the inverter. Its levels are read at the end of each 10 mV step,
+* where they are closest together.
+let out_high = -1
+let out_low = -1
+meas tran out_high find v(xslicer.out) at=49.9n
+meas tran out_low find v(xslicer.out) at=24.9n
+echo "out_high_v = $&out_high"
+echo "out_low_v = $&out_low"
 meas tran tin_rise when vdiff=0 rise=1 from=5n to=25n
 meas tran tout_rise when v(dout)=vhalf rise=1 from=5n to=25n
 meas tran tin_fall when vdiff=0 fall=1 from=30n to=50n
@@ -88,6 +98,10 @@ end
 if tin_fall > 0 & tout_fall > tin_fall
   let delay_fall = (tout_fall - tin_fall) * 1e9
   echo "delay_ns = $&delay_fall"
+end
+if tin_rise > 0 & tout_rise > tin_rise & tin_fall > 0 & tout_fall > tin_fall
+  let delay_ratio = max(delay_rise, delay_fall) / min(delay_rise, delay_fall)
+  echo "delay_ratio = $&delay_ratio"
 end
 .endc
 .end
