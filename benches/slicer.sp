@@ -78,14 +78,20 @@ echo "vdiff_start_mv = $&vd_start_mv"
 echo "vdiff_over_mv = $&vd_over_mv"
 
 * LEVELS OF OUT
-* out drives the inverter. Its levels are read at the end of each 10 mV step,
-* where they are closest together.
+* out drives the inverter. Its levels, and those of dout, are read at the end of
+* each 10 mV step, where they are closest together.
 let out_high = -1
 let out_low = -1
 meas tran out_high find v(xslicer.out) at=49.9n
 meas tran out_low find v(xslicer.out) at=24.9n
 echo "out_high_v = $&out_high"
 echo "out_low_v = $&out_low"
+let dout_high = -1
+let dout_low = -1
+meas tran dout_high find v(dout) at=24.9n
+meas tran dout_low find v(dout) at=49.9n
+echo "dout_high_v = $&dout_high"
+echo "dout_low_v = $&dout_low"
 meas tran tin_rise when vdiff=0 rise=1 from=5n to=25n
 meas tran tout_rise when v(dout)=vhalf rise=1 from=5n to=25n
 meas tran tin_fall when vdiff=0 fall=1 from=30n to=50n
