@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan and worked failing cases through it by hand. A
-second reading of the plan later added two cases on the benches. The table
+second reading of the plan later added two cases on the benches, and a review
+of the first landed chain added the slicer's output stage (12). The table
 keeps every finding, what the design does about it and which test or run in
 this project shows it. "Open" means the run exists but the row is not met yet,
 and the reason stands in ``signoff/pending``.
@@ -118,3 +119,18 @@ and the reason stands in ``signoff/pending``.
        a +/-10 mV toggle 1.87 ns, so this slicer's preamp is fast enough that
        the case does not lengthen its delay, and the bench keeps the real
        step. Done.
+   * - 12
+     - The gain stage output ``out`` swings only 0.22 to 0.80 V at tt and 0.17
+       to 0.76 V at ff_cold at 10 mV overdrive, so the inverter's PMOS stays
+       on. At ff_cold dout sits at 51 mV when low, falls 2.5 times slower
+       than it rises (1.59 against 0.64 ns) and is 0.71 UI wide in the chain.
+     - serious
+     - Gain stage with diode loads and a cross-coupled pair at 0.7 of their
+       width, then a push-pull mirror stage that takes ``out`` to either
+       rail. ``out`` now reads 0.08 to 0.15 V and 1.00 to 1.25 V at 10 mV
+       overdrive, and the delays are within a factor of 1.2 of each other
+       at every corner (note *Slicer output stage short of the rails*).
+     - ``slicer`` at every corner prints ``out_high_v``, ``out_low_v``,
+       ``dout_high_v``, ``dout_low_v``, both ``delay_ns`` and
+       ``delay_ratio``. ``ber`` at every corner prints ``dout_width_ui``
+       (0.898 to 0.970 UI at 100 Mb/s, 0.803 UI at 200 Mb/s at tt). Done.

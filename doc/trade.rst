@@ -46,7 +46,10 @@ ap - 12.06 (eqp - eqn), was 9.3 mV at ap, and post_amp with the slicer was
 0.93 mV at eqp,eqn. The unit's offset is now mostly its input pair, so the
 last step grew the pair of every unit and the post_amp pair together. It keeps
 9% over the 8x limit at the worst corner (ff_cold, where cap_cmim is 10% low
-and the device capacitance is not) and 8% under the 18 mV limit.
+and the device capacitance is not) and 8% under the 18 mV limit. The slicer's
+later push-pull output stage (note *Slicer output stage short of the rails*)
+moved the 30-sample figure to 17.0 mV, 6% under the limit, with the other
+blocks unchanged (``signoff sim signoff/haber_lume.toml offset --corner tt``).
 Drawing the core will add wiring to Cp, which the budget holds at 30 fF a side.
 
 The follower's 1/(gm + gmb) stands in series with Ca inside the Gm-C lead's time
