@@ -40,10 +40,4 @@ Xgm2i eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
 Xgm2j eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
 Xgm2k eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
 Xgm2l eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-
-* WIRE LOADS
-Xweqp eqp vss cparasitic c=5f
-Xweqn eqn vss cparasitic c=5f
-Xwcm vcm vss cparasitic c=10f
-Xwbp vbp vss cparasitic c=10f
 .ends gm_core

@@ -28,11 +28,4 @@ Xlp lp vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2     ; one bias unit
 Xln ln vbp vdd vdd sg13_lv_pmos w=7.8u l=4u ng=2
 Xcpp outp vcp lp vdd sg13_lv_pmos w=2u l=0.3u ng=1
 Xcpn outn vcp ln vdd sg13_lv_pmos w=2u l=0.3u ng=1
-
-* WIRE LOADS
-Xwfp fp vss cparasitic c=1f
-Xwfn fn vss cparasitic c=1f
-Xwop outp vss cparasitic c=1f
-Xwon outn vss cparasitic c=1f
-Xwcs cs vss cparasitic c=1f
 .ends gm_unit
