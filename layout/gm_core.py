@@ -145,7 +145,7 @@ def strip_to(cell, strip_x, y, line_x):
 UNIT_WIDTH = 9.0
 STACK_X = 1.75                  # left edge of the stacked devices
 SINK_FINGERS = [1.085, 1.085, 1.085, 1.085, 1.08, 1.08]   # 6.5 um in six fingers on the 5 nm grid
-LINE = {"fp": 3.0, "lp": 3.0, "outp": 3.68, "outn": 4.4, "fn": 5.08, "ln": 5.08,
+LINE = {"fp": 3.0, "lp": 3.0, "outp": 3.68, "fn": 4.4, "ln": 4.4, "outn": 5.08,
         "cs": 6.5, "inp": 5.75, "inn": 2.4}
 BAR_X = 2.4                     # via stacks of the bias gates
 PAIR_X = 2.5
@@ -155,7 +155,7 @@ Y_SC = 1.4
 Y_SINK = Y_SC + 2 * 1.12 + 0.3 + 0.6
 Y_SINK_TOP = Y_SINK + 2 * sum(SINK_FINGERS) + 11 * 0.3
 Y_CN = Y_SINK_TOP + 1.4
-Y_PAIR = Y_CN + 2.0 + 0.7
+Y_PAIR = Y_CN + 2.0 + 0.9
 Y_PAIR_TOP = Y_PAIR + 3.0
 Y_CP = Y_PAIR_TOP + 2.42
 Y_LOAD = Y_CP + 2.0 + 0.54
@@ -212,8 +212,9 @@ def unit(cell, x, nets=None):
     # strip exactly over its neighbour's.
     pair = [mos(cell, "pmos", x + PAIR_X + 0.88 * k, Y_PAIR, 3.0, 0.5) for k in range(4)]
     strips = [pair[0]["left"]] + [device["right"] for device in pair]
-    inp_y = gate_bar(cell, [pair[0]["gate"], pair[3]["gate"]], Y_PAIR_TOP, 1)
-    inn_y = gate_bar(cell, [pair[1]["gate"], pair[2]["gate"]], Y_PAIR_TOP, 1, level=2, extend=[x + LINE["inn"]])
+    # inp contacts below the pair and inn above, so the two gate bars never run side by side
+    inp_y = gate_bar(cell, [pair[0]["gate"], pair[3]["gate"]], Y_PAIR, -1)
+    inn_y = gate_bar(cell, [pair[1]["gate"], pair[2]["gate"]], Y_PAIR_TOP, 1, extend=[x + LINE["inn"]])
     pcell(cell, "ntap1", x + 6.8, Y_PAIR, w="1u", l="1u")
     rect(cell, "NWell", x + PAIR_X - 0.31, Y_PAIR - 0.31, x + 8.44, Y_PAIR_TOP + 0.31)
 
@@ -238,7 +239,7 @@ def unit(cell, x, nets=None):
         # Every terminal of a dummy goes to the supply of its well, so LVS drops it.
         rect(cell, "Metal1", x + 0.46, 0, x + 8.45, Y_CN + 2.0)
         rect(cell, "Metal1", x + 0.46, Y_CP - 0.6, x + 6.45, Y_VDD + 0.6)
-        rect(cell, "Metal1", x + PAIR_X, Y_PAIR, x + 7.7, Y_PAIR_TOP + 1.0)
+        rect(cell, "Metal1", x + PAIR_X, Y_PAIR - 0.6, x + 7.7, Y_PAIR_TOP + 0.6)
         rect(cell, "Metal1", x + 6.0, Y_PAIR, x + 7.7, Y_CP - 0.6)
         return
 
@@ -247,8 +248,7 @@ def unit(cell, x, nets=None):
     for name, device in fingers:
         strip_to(cell, device["right"], device["mid"], line["f" + name[-1]])
     for device, node in ((cnp, "fp"), (cnn, "fn")):
-        side = "left" if node == "fp" else "right"
-        strip_to(cell, device[side], device["mid"], line[node])
+        strip_to(cell, device["left"], device["mid"], line[node])
     wire(cell, 3, line["fp"], sc[0]["mid"], line["fp"], Y_PAIR + 1.5)
     wire(cell, 3, line["fn"], sc[1]["mid"], line["fn"], Y_PAIR + 2.5)
 
@@ -256,7 +256,7 @@ def unit(cell, x, nets=None):
     for index, (node, y) in enumerate((("fp", 1.5), ("cs", 0.5), ("fn", 2.5), ("cs", 0.5), ("fp", 1.5))):
         via(cell, 1, strips[index], Y_PAIR + y)
     wire(cell, 2, strips[0], Y_PAIR + 1.5, strips[4], Y_PAIR + 1.5, width=0.29)
-    wire(cell, 2, strips[2], Y_PAIR + 2.5, line["fn"], Y_PAIR + 2.5, width=0.29)
+    wire(cell, 2, strips[2] - 0.25, Y_PAIR + 2.5, line["fn"] + 0.25, Y_PAIR + 2.5, width=0.29)
     via(cell, 2, line["fp"], Y_PAIR + 1.5)
     via(cell, 2, line["fn"], Y_PAIR + 2.5)
     wire(cell, 2, strips[1], Y_PAIR + 0.5, x + 7.3, Y_PAIR + 0.5, width=0.29)
@@ -264,7 +264,7 @@ def unit(cell, x, nets=None):
     via(cell, 2, line["cs"], Y_PAIR + 0.5)
 
     # OUTPUTS
-    for lower, upper, node, side in ((cnp, cpp, "outp", "right"), (cnn, cpn, "outn", "left")):
+    for lower, upper, node, side in ((cnp, cpp, "outp", "right"), (cnn, cpn, "outn", "right")):
         strip_to(cell, lower[side], lower["mid"], line[node])
         strip_to(cell, upper[side], upper["mid"], line[node])
         wire(cell, 3, line[node], lower["mid"], line[node], upper["mid"])
@@ -274,7 +274,7 @@ def unit(cell, x, nets=None):
     for name, device in loads:
         strip_to(cell, device["right"], device["mid"], line[name])
     strip_to(cell, cpp["left"], cpp["mid"], line["lp"])
-    strip_to(cell, cpn["right"], cpn["mid"], line["ln"])
+    strip_to(cell, cpn["left"], cpn["mid"], line["ln"])
     for name in ("lp", "ln"):
         ends = [device["mid"] for node, device in loads if node == name]
         wire(cell, 3, line[name], (cpp if name == "lp" else cpn)["mid"], line[name], max(ends))
@@ -524,8 +524,9 @@ def gm_core():
         wire(cell, 4, LINK[net], TRACK[net], last, TRACK[net], width=0.3)
         links[net].append(TRACK[net])
     center = UNIT_WIDTH * ROW.index(GM1)
+    # ap,an end at gm1: the follower's wires to the bank and to gm1 belong to the level above
     for net in ("ap", "an"):
-        wire(cell, 4, center + 2.2, TRACK[net], right, TRACK[net], width=0.3)
+        wire(cell, 4, center + 2.2, TRACK[net], center + 6.0, TRACK[net], width=0.3)
     wire(cell, 4, SENSE_X - 0.6, TRACK["eqp"], right, TRACK["eqp"], width=0.3)
     wire(cell, 4, SENSE_X + 4.12, TRACK["eqn"], right, TRACK["eqn"], width=0.3)
     for rail, y in (("vss", 0.3), ("vdd", Y_VDD + 0.3)):
@@ -558,8 +559,10 @@ def gm_core():
             via(cell, 4, LINK[net], y)
 
     # PORTS
-    for net in ("ap", "an", "eqp", "eqn"):
+    for net in ("eqp", "eqn"):
         label(cell, 4, right - 0.3, TRACK[net], net)
+    for net in ("ap", "an"):
+        label(cell, 4, center + 4.0, TRACK[net], net)
     label(cell, 4, BIAS_X + 0.5, channel_a["ib_sf"], "ib_sf")
     label(cell, 4, BIAS_X + 0.5, channel_c["ib_amp"], "ib_amp")
     label(cell, 4, BIAS_X + 0.5, channel_c["ib_slc"], "ib_slc")
