@@ -4,8 +4,10 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test chain stimulus follower-sweep clean
+.PHONY: setup test layout layout-png chain stimulus follower-sweep clean
 
 setup: $(BIN)/pytest
 
@@ -15,13 +17,21 @@ $(BIN)/pytest: requirements.txt
 	touch $@
 
 # README test command: unit tests, every signoff configuration, then the open items
-test: setup
+test: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  PATH=$(CURDIR)/$(BIN):$$PATH signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# gm_core drawn from the kit's PCells; the GDS is never committed
+layout:
+	$(KLAYOUT) -r layout/gm_core.py
+
+# doc/gm_core_layout.png
+layout-png: layout
+	$(KLAYOUT) -r layout/render_png.py
 
 # README main job: the whole chain at tt, bits, power and eye
 chain: setup
