@@ -10,7 +10,6 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "EXTBlock": (111, 0),
 }
 LAYER = {name: LAYOUT.layer(*number) for name, number in LAYERS.items()}
 PIN = {metal: LAYOUT.layer(LAYERS[metal][0], 2) for metal in ("Metal1", "Metal2", "Metal3", "Metal4")}
@@ -161,7 +160,6 @@ Y_CP = Y_PAIR_TOP + 2.42
 Y_LOAD = Y_CP + 2.0 + 0.54
 Y_LOAD_TOP = Y_LOAD + 4 * 3.9 + 2 * 4.0 + 5 * 0.3
 Y_VDD = Y_LOAD_TOP + 0.75
-UNIT_HEIGHT = Y_VDD + 0.6
 
 TRACK = {"vcm": Y_SC - 0.37, "vbnf": Y_SINK_TOP + 0.37, "vcn": Y_CN - 0.37,
          "eqp": Y_PAIR + 0.45, "ap": Y_PAIR + 1.1, "an": Y_PAIR + 1.75, "eqn": Y_PAIR + 2.4,
@@ -458,7 +456,7 @@ def finger_height(name):
 
 
 def band(cell, top, upper, lower, nets, links, upper_rail=True):
-    """Two rows of devices around a channel of Metal4 tracks; returns the band's bottom."""
+    """Two rows of devices around a channel of Metal4 tracks; returns the band's bottom and its tracks."""
     reach = {net: [] for net in nets}
     height = max(finger_height(name) for name in upper)
     upper_edge = top - 1.6 - max(height, 0.3) if upper_rail else top - 0.5
@@ -500,7 +498,7 @@ def band(cell, top, upper, lower, nets, links, upper_rail=True):
         wire(cell, 4, min(xs), y, max(xs), y, width=0.3)
         if net in LINK:
             links[net].append(y)
-    return lower_rail - 0.5, channel, upper_edge
+    return lower_rail - 0.5, channel
 
 
 # ASSEMBLY
@@ -537,17 +535,17 @@ def gm_core():
 
     # BIAS BANDS
     # band C: the cascode bias resistor over the exported NMOS mirrors
-    bottom, channel_c, _ = band(cell, -2.0, ["rcx"], ["amp", "ampc", "slc", "slcc"],
+    bottom, channel_c = band(cell, -2.0, ["rcx"], ["amp", "ampc", "slc", "slcc"],
                                 ["vcx", "vss", "ampc", "slcc", "vbnf", "vcn", "ib_amp", "ib_slc"], links,
                                 upper_rail=False)
     # band A: PMOS mirrors and the gm devices over the CMFB sinks and start-up
-    bottom, channel_a, edge = band(cell, bottom - 1.0,
+    bottom, channel_a = band(cell, bottom - 1.0,
                                    ["cmfb_tail", "pr", "pb", "pf", "pcn", "sf", "sfc", "pcp", "pc4", "gm1", "|", "gm4"],
                                    ["cmfb_dis", "cmfb_dio", "nf", "ncn", "nr", "pd", "inj"],
                                    ["ct", "sd", "vcm", "vref", "vbp", "vbnf", "vcn", "vcp", "sfc", "ib_sf", "gd4",
                                     "vbn", "vbg", "src", "kick", "vcx"], links)
     # band B: the long pull-ups over the beta multiplier's NMOS and its resistor
-    bottom, channel_b, _ = band(cell, bottom - 1.0, ["hold", "pu"],
+    bottom, _ = band(cell, bottom - 1.0, ["hold", "pu"],
                                 ["mn1", "mn2", "mn3", "ncp", "mb1", "mb2", "mb3", "nbp", "res"],
                                 ["vcp", "vss", "kick", "vbg", "vbn", "sn1", "sn2", "sn3", "snc", "vbp", "vdd", "src"],
                                 links)

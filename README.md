@@ -14,7 +14,7 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet). Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst and best cases.
+Every figure below comes from one `signoff run signoff/haber_lume.toml` on the schematic netlists with estimated wire loads, made before gm_core was drawn. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst and best cases.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
@@ -44,7 +44,9 @@ make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the parts still to come (the drawn gm_core, the model, their planted faults, the crossing runs and the datasheet).
+`make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
+
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the parts still to come (the drawn gm_core in the chain benches and its eqp,eqn wiring, the model and its planted fault, the crossing runs and the datasheet).
 
 ## Layout of the repository
 
@@ -54,8 +56,9 @@ make test       # tests: pytest, then signoff run on every configuration, then s
 | `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup` |
 | `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS7 error count) and the drivers of the two-step benches |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
+| `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
 | `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table, the Cp and offset trade, and notes on design failures |
+| `doc/` | Design review table, the Cp and offset trade, the drawn gm_core, and notes on design failures |
 
 ## Benches
 
