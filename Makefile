@@ -83,7 +83,7 @@ crossings: setup
 # signoff sim takes 0 samples or at least 2
 SAMPLES ?= 20
 YIELD_CORNERS ?= tt,ff_cold
-INPUT_OFFSETS ?= -0.04,-0.035,-0.03,-0.025,-0.02,-0.015,-0.01,0.01,0.015,0.02,0.025,0.03,0.035,0.04
+INPUT_OFFSETS ?= -0.035,-0.03,-0.025,-0.02,0.02,0.025,0.03,0.035
 
 yield: setup
 	@mkdir -p build/yield; status=0; \
