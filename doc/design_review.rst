@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan and worked failing cases through it by hand. A
 second reading of the plan later added two cases on the benches, and a review
-of the first landed chain added the slicer's output stage (12). The table
+of the first landed chain added three more (12 to 14). The table
 keeps every finding, what the design does about it and which test or run in
 this project shows it. "Open" means the run exists but the row is not met yet,
 and the reason stands in ``signoff/pending``.
@@ -134,3 +134,25 @@ and the reason stands in ``signoff/pending``.
        ``dout_high_v``, ``dout_low_v``, both ``delay_ns`` and
        ``delay_ratio``. ``ber`` at every corner prints ``dout_width_ui``
        (0.898 to 0.970 UI at 100 Mb/s, 0.803 UI at 200 Mb/s at tt). Done.
+   * - 13
+     - The offset sigma meets 18 mV, but one bit is only +/-50 mV at the input
+       and the op,on eye closes for an input offset near 39 mV at tt and 29 mV
+       at ff_cold, so a few percent of dies would not receive.
+     - serious
+     - No limit moves. The share of dies is measured and recorded, as the
+       figure that offset cancellation will be judged against.
+     - ``make yield``: ``ber`` under 20 fixed-seed mismatch samples at tt and
+       ff_cold with each sample's offset, and the largest static input offset
+       received without error. Results in ``doc/yield.rst``.
+   * - 14
+     - ``loops`` and the reference of ``startup`` rebuild gm_core from its
+       subcircuits, so once the core is drawn they would still simulate its
+       schematic while the run names the block as extracted.
+     - serious
+     - Both benches print the netlist they use. The drawn core's own loops are
+       shown closed on the extracted netlist by ``steps``: a differential step
+       through the channel at the code's zero and a common-mode current step
+       at eqp,eqn, codes 0 and 7.
+     - ``steps`` at every corner in ``signoff run``, rows ``lead_step`` and
+       ``cm_step`` (overshoot at most 10%, the closed-loop face of a 58 degree
+       margin), with the settling times printed.

@@ -133,10 +133,13 @@ lines for about 8 um between the NMOS and PMOS cascodes. The Metal4 tracks add
 little: moving eqp and eqn to Metal5 changed the totals by less than 1 fF.
 ``doc/notes/gm_core_eq_coupling.rst`` has the first draw's figures.
 
-Not run yet
------------
+In the chain
+------------
 
-``signoff/haber_lume.toml`` has no layout key for gm_core yet, so ``eq_ac``,
-``ber`` and the other chain benches still simulate the schematic. Until they run
-on the extracted core, the cost of the extra Cp to the code-0 bandwidth is not
-known.
+``signoff/haber_lume.toml`` gives gm_core its layout, so ``eq_ac``, ``ber``,
+``offset``, ``headroom``, ``startup`` and ``steps`` simulate the extracted core.
+Although eqp and eqn carry more wiring than the budget, the extracted Cp is
+about 10% below the schematic's, because the drawn devices share their
+diffusions and the schematic's junction areas assume none. At code 0 the
+extracted chain widens the bandwidth 9.57 times at tt against 9.33 times for
+the schematic (``doc/trade.rst`` has every corner).

@@ -85,3 +85,51 @@ Doubling the follower current buys under 2% of ratio for about 1.2 mW more
 the 2.8 mW limit cannot carry, so the followers stay at their present current.
 At ss_cold the constant-gm bias runs about a third low and Rout reaches 156
 ohm, above the 150 ohm of the plan's budget, with the ratio still at 9.6.
+
+Drawn core
+----------
+
+Once gm_core was drawn, its wire loads left the schematic and the chain benches
+moved to its extracted netlist. Cp is Ca times the fitted (Ca + Cp)/Ca - 1 that
+``eq_ac`` prints as ``cp_over_ca``, with the code-0 Ca of 1.59 pF scaled by the
+corner's cap_cmim (1.1 at the slow corners, 0.9 at ff_cold). The schematic
+column is ``signoff sim signoff/haber_lume.toml eq_ac --schematic --corner
+tt,ss_hot,ss_cold,ff_cold --at code=0``, which now has no wire loads inside
+gm_core. The extracted column is the same command without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cp, schematic (pF)
+     - Cp, extracted (pF)
+     - Code-0 ratio, schematic
+     - Code-0 ratio, extracted
+   * - tt
+     - 0.362
+     - 0.325
+     - 9.33
+     - 9.57
+   * - ss_hot
+     - 0.311
+     - 0.281
+     - 9.82
+     - 10.03
+   * - ss_cold
+     - 0.301
+     - 0.260
+     - 9.68
+     - 9.94
+   * - ff_cold
+     - 0.416
+     - 0.374
+     - 8.76
+     - 9.02
+
+The extracted Cp is about 10% below the schematic's although eqp and eqn
+carry 61 and 53 fF of wiring inside the core, twice its 30 fF budget
+(``doc/gm_core_layout.rst``). The schematic's junction areas are those the
+kit's MOS wrapper computes for unshared diffusions, while the drawn fingers
+share theirs, and at the 12 gm2 input pairs and 13 unit outputs that saving
+is larger than the extra wiring. The worst corner stays ff_cold, now 13% over
+the 8x limit and still short of the 10x stretch row.
