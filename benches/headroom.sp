@@ -5,6 +5,12 @@ haber-lume input common-mode headroom of the Gm units and the slicer preamp
 
 .param vdiff=2m cmsweep=0.6
 
+* SCHEMATIC SUBCIRCUITS OF GM_CORE
+* gm_core itself may be the extracted layout, which has none of these inside.
+.include circuits/gm_unit.spice
+.include circuits/gm_cmfb.spice
+.include circuits/bias_gen.spice
+
 .include circuits/haber_lume.spice
 
 * SUPPLIES
@@ -47,6 +53,7 @@ Xslicea sup sdn douta ibsa vdd 0 slicer
 Xsliceb sdn sup doutb ibsb vdd 0 slicer
 
 .control
+echo "netlist: operating points from the chain with the listed gm_core (extracted once drawn), input ranges from schematic fixtures of gm_unit and gm_cmfb"
 op
 let cm_a = (v(xdut.ap) + v(xdut.an)) / 2
 let cm_eq = (v(xdut.eqp) + v(xdut.eqn)) / 2

@@ -11,6 +11,12 @@ haber-lume loop gains: eqp,eqn common mode, gm2 array, post_amp output common mo
 .param cchannel={1/(6.283185307*(rsource+rchannel)*fchan)}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
+* SCHEMATIC SUBCIRCUITS OF GM_CORE
+* gm_core itself may be the extracted layout, which has none of these inside.
+.include circuits/gm_unit.spice
+.include circuits/gm_cmfb.spice
+.include circuits/bias_gen.spice
+
 * CHAIN WITH ITS LOOPS OPEN
 * vcmo is the Gm-C lead CMFB output and vcmi the units' CM input; eqpi,eqni are the
 * gm2 gates; ctlo is the post_amp CMFB output and ctli its sink gates.

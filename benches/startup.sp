@@ -1,6 +1,12 @@
 haber-lume start-up: bias current, eqp,eqn and op,on common modes after a supply ramp
 .param tramp=1u
 
+* SCHEMATIC SUBCIRCUITS OF GM_CORE
+* gm_core itself may be the extracted layout, which has none of these inside.
+.include circuits/gm_unit.spice
+.include circuits/gm_cmfb.spice
+.include circuits/bias_gen.spice
+
 * GM_CORE WITHOUT ITS START-UP, FOR THE REFERENCE
 .subckt core_nostart ap an eqp eqn ib_sf ib_amp ib_slc vdd vss
 Xcore vbg vbn ib_sf ib_amp ib_slc vbp vbnf vcp vcn vref vdd vss bias_core
