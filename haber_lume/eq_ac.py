@@ -64,8 +64,6 @@ def main():
     print(f"zero_mhz = {fit.zero_hz / 1e6:.4f}")
     print(f"lead_dc_gain = {fit.gain:.5f}")
     print(f"lead_pole_mhz = {fit.pole_hz / 1e6:.3f}")
-    # (Ca + Cp) / Ca = fz / (fp K), whatever the unit gm
-    print(f"cp_over_ca = {fit.zero_hz / (fit.pole_hz * fit.gain) - 1:.4f}")
     try:
         check_lead(fit)
     except MeasureError as error:
@@ -73,6 +71,8 @@ def main():
         # response, so the rows get no figure at all rather than a plausible one.
         print(f"eq_ac: no figure, {error}", file=sys.stderr)
         return 0
+    # (Ca + Cp) / Ca = fz / (fp K), whatever the unit gm
+    print(f"cp_over_ca = {fit.zero_hz / (fit.pole_hz * fit.gain) - 1:.4f}")
 
     try:
         folder = setup.run(f"chain_code{code}", TEMPLATE, {"code": code, "fchan": fit.zero_hz})
