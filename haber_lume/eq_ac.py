@@ -71,6 +71,7 @@ def main():
         # response, so the rows get no figure at all rather than a plausible one.
         print(f"eq_ac: no figure, {error}", file=sys.stderr)
         return 0
+
     # (Ca + Cp) / Ca = fz / (fp K), whatever the unit gm
     print(f"cp_over_ca = {fit.zero_hz / (fit.pole_hz * fit.gain) - 1:.4f}")
 
