@@ -10,9 +10,11 @@ the RC product of rppd and cap_cmim, and the gm units' input common mode is
 tightest on a low supply. We therefore run each block's shortest bench once
 at the crossings below, outside CI, before the corners count as closed.
 
-Every figure here comes from the schematic netlists with estimated wire
-loads (gm_core is not drawn yet), through ``signoff sim`` with the rows and
-benches of the sign-off configuration.
+Every figure here comes through ``signoff sim`` with the rows and benches of
+the sign-off configuration, so gm_core is its extracted layout and the other
+blocks are schematics with estimated wire loads. ``headroom``, ``loops`` and
+the reference of ``startup`` rebuild parts of gm_core from its schematic
+subcircuits, as they do in the sign-off run.
 
 Crossings
 ---------
@@ -74,149 +76,88 @@ all crossings and corners). What each run printed is kept in
 codes 0 to 7. The target exits with an error when any row is missed or any
 run fails, and writes every record first.
 
-The figures below were made by ``make crossings CORES=2
-CROSSING_BENCHES="eq_ac headroom loops startup" BER_CROSSING=`` (4 minutes
-20 seconds on two cores).
+The figures below were made by ``make crossings`` with ``CORES=2`` (eq_ac,
+slicer and ber at ff_hot), then ``make crossings CROSSING_BENCHES="headroom
+loops startup" BER_CROSSING= CORES=2`` for the three benches whose first run
+could not find the schematic subcircuits of the drawn core (see below).
 
 Results
 -------
 
-Every binding row that was run holds at every crossing. The only miss is the
-stretch row for tenfold equalization at code 0, which the sign-off corners miss
-too. ``slicer`` and ``ber`` have not been run at the crossings.
+Every binding row holds at every crossing. The only miss is the stretch row
+for tenfold equalization at code 0, which the sign-off corners miss too.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 40 18 12
+   :widths: 16 14 14 14 14 14 14
 
    * - Crossing
-     - Bench
-     - Figures
-     - Limit
-     - Status
+     - Code-0, code-7 ratio (at least 8x)
+     - Worst zero error (at most 30%)
+     - Least headroom (at least 50 mV)
+     - Least phase margin (at least 60 deg)
+     - Slowest start-up (at most 5 us)
+     - Slicer delays, rise and fall (at most 3 ns)
    * - ss_cold
-     - eq_ac
-     - bw_ratio 9.63x (code 0), 10.35x (code 7); peaking 0 dB at both;
-       zero_error_pct 21.3 to 22.7% (worst at code 2)
-     - at least 8x; at most 1 dB; at most 30%
-     - met
-   * - ss_cold
-     - headroom
-     - margin_mv 282.1 (ap,an), 179.7 (eqp,eqn), 68.6 (op,on)
-     - at least 50 mV
-     - met
-   * - ss_cold
-     - loops
-     - phase_margin_deg 83.7, 79.1, 85.9 (eqp,eqn CMFB, gm2 array, post_amp
-       CMFB at code 0); 93.2, 95.1, 86.0 (code 7)
-     - at least 60 deg
-     - met
-   * - ss_cold
-     - startup
-     - settle_us 3.18, 3.22, 2.90 (bias, eqp,eqn, op,on after 1 us);
-       3.75, 0, 0 (after 100 us)
-     - at most 5 us
-     - met
+     - 9.94, 10.39
+     - 22.6% (code 2)
+     - 68.6 mV (op,on)
+     - 79.4 deg
+     - 3.63 us
+     - 1.17, 1.40 ns
    * - ff_hot
-     - eq_ac
-     - bw_ratio 8.70x (code 0), 10.75x (code 7); peaking 0 dB at both;
-       zero_error_pct 15.0 to 17.2% (worst at code 0)
-     - at least 8x; at most 1 dB; at most 30%
-     - met
-   * - ff_hot
-     - headroom
-     - margin_mv 245.5 (ap,an), 306.0 (eqp,eqn), 221.5 (op,on)
-     - at least 50 mV
-     - met
-   * - ff_hot
-     - loops
-     - phase_margin_deg 85.1, 81.0, 81.1 (code 0); 97.6, 92.6, 81.1 (code 7)
-     - at least 60 deg
-     - met
-   * - ff_hot
-     - startup
-     - settle_us 1.88, 2.68, 2.18 (1 us ramp); 0.79, 0, 0 (100 us ramp)
-     - at most 5 us
-     - met
+     - 8.90, 10.78
+     - 17.6% (code 0)
+     - 221.6 mV (op,on)
+     - 81.1 deg
+     - 2.54 us
+     - 1.24, 1.26 ns
    * - ss_hot_fast_rc
-     - eq_ac
-     - bw_ratio 9.32x (code 0), 10.50x (code 7); peaking 0 dB at both;
-       zero_error_pct 8.3 to 10.9% (worst at code 0)
-     - at least 8x; at most 1 dB; at most 30%
-     - met
-   * - ss_hot_fast_rc
-     - headroom
-     - margin_mv 241.9 (ap,an), 158.3 (eqp,eqn), 79.3 (op,on)
-     - at least 50 mV
-     - met
-   * - ss_hot_fast_rc
-     - loops
-     - phase_margin_deg 90.1, 79.0, 81.8 (code 0); 100.4, 94.0, 81.8 (code 7)
-     - at least 60 deg
-     - met
-   * - ss_hot_fast_rc
-     - startup
-     - settle_us 2.36, 3.20, 2.66 (1 us ramp); 3.37, 0, 0 (100 us ramp)
-     - at most 5 us
-     - met
+     - 9.61, 10.53
+     - 11.2% (code 0)
+     - 79.3 mV (op,on)
+     - 79.3 deg
+     - 3.31 us
+     - 1.24, 1.57 ns
    * - ff_cold_slow_rc
-     - eq_ac
-     - bw_ratio 9.30x (code 0), 10.73x (code 7); peaking 0 dB at both;
-       zero_error_pct 13.5 to 14.4% (worst at code 7)
-     - at least 8x; at most 1 dB; at most 30%
-     - met
-   * - ff_cold_slow_rc
-     - headroom
-     - margin_mv 412.1 (ap,an), 338.6 (eqp,eqn), 199.7 (op,on)
-     - at least 50 mV
-     - met
-   * - ff_cold_slow_rc
-     - loops
-     - phase_margin_deg 80.7, 80.5, 80.9 (code 0); 91.0, 92.6, 81.0 (code 7)
-     - at least 60 deg
-     - met
-   * - ff_cold_slow_rc
-     - startup
-     - settle_us 2.75, 2.81, 2.24 (1 us ramp); 1.04, 0, 0 (100 us ramp)
-     - at most 5 us
-     - met
-   * - every crossing
-     - eq_ac
-     - bw_ratio at code 0: 9.63x, 8.70x, 9.32x, 9.30x (in the order above)
-     - stretch, at least 10x
-     - missed
-   * - every crossing
-     - slicer
-     - not run yet
-     - delay at most 3 ns
-     - open
-   * - ff_hot
-     - ber
-     - not run yet
-     - 0 errors, 127 bits right
-     - open
+     - 9.58, 10.77
+     - 14.4% (code 7)
+     - 199.7 mV (op,on)
+     - 80.7 deg
+     - 2.75 us
+     - 1.12, 1.13 ns
 
-A settling time of 0 means that the common mode was already inside its band
-when the slow ramp reached 90% of the supply.
+Peaking is 0 dB at codes 0 and 7 at every crossing. The slicer's ``out``
+reaches 0.06 to 0.19 V and 0.93 to 1.27 V at 10 mV overdrive, and dout
+reaches both rails within 0.2 mV.
+
+``ber`` ran once at ff_hot, the crossing with the lowest code-0 bandwidth. It
+picked code 0 (zero at 5.88 MHz) and received the counted PRBS7 period with 0
+errors and 127 bits right. The eye at op,on was 31.2 mV high and 0.93 UI wide,
+dout was 0.92 UI wide, and the transient took 452 s of ngspice analysis time.
+The supply power there read 2.803 mW. The specification sets power at the
+typical corner only, so this is not a miss, but it shows that the fast, hot
+corner carries about 40% more current than tt.
 
 Reading the figures
 -------------------
 
-- ff_hot gives the lowest code-0 bandwidth of any corner so far, 8.70x against
-  8.73x at ff_cold in the sign-off run, with the follower's 1/(gm + gmb) at
-  98 ohm. The row keeps 8.8% over its limit.
+- ff_hot gives the lowest code-0 bandwidth of any corner, 8.90x, and the
+  smallest eye at op,on. The follower's 1/(gm + gmb) is 98 ohm there, so the
+  ratio is lost to Cp, which is largest with fast devices and best-case
+  cap_cmim.
 - Best-case passives on slow transistors take the zero error down to 8 to
   11%, and worst-case passives on fast transistors leave it at 13 to 14%. The
-  largest zero error of the crossings is at ss_cold (22.7%, code 2).
+  largest zero error of the crossings is at ss_cold (22.6%, code 2).
 - The op,on headroom is the narrowest margin at the slow crossings (68.6 mV at
   ss_cold, 79.3 mV at ss_hot_fast_rc).
-- No loop falls under 78.9 deg and no start-up takes longer than 3.75 us.
 
-Not run yet
------------
+A failure met on the way
+------------------------
 
-``slicer`` at the crossings and ``ber`` at ff_hot wait for the slicer's
-output stage to change (the design review's slicer finding), because both
-figures depend on that stage. They are in the target and run with a plain
-``make crossings``. Until then the crossings are not closed, and
-``crossings`` stays in ``signoff/pending``.
+The first run of ``headroom``, ``loops`` and ``startup`` with the drawn core
+stopped with "unknown subckt" at every crossing. These benches rebuild parts
+of gm_core from ``gm_unit``, ``gm_cmfb`` and ``bias_gen``, which used to reach
+them inside the schematic of gm_core. The extracted gm_core is flat and holds
+none of them. ``gm_cmfb`` now has its own file, and the three benches include
+the schematic subcircuits themselves and print which netlist each part uses.
