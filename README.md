@@ -5,7 +5,7 @@ haber-lume is the post-equalizer and data slicer of a visible-light receiver in 
 ```
  inp,inn ──► sf_buffer ──ap,an──► lead: gm1 + Ca(code) + 12 x gm2 ──eqp,eqn──► post_amp ──op,on──► slicer ──► dout
   0.9 V CM    NMOS followers        H(s) = (gm1 + sCa) / (gm2 + s(Ca + Cp))        gain ~10       preamp, gain stage,
-                                    zero gm1/Ca, pole gm2/(Ca + Cp)                                 sg13g2_inv_1
+                                    zero gm1/Ca, pole gm2/(Ca + Cp)                                 push-pull, inverter
  code[2:0] ──► cap_bank (1.59 pF + k x 1.4 pF a side)
  gm_core: 13 gm_unit, eqp,eqn CMFB, constant-gm bias_gen with start-up; it biases every other block
 ```
@@ -14,26 +14,30 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` on the schematic netlists with estimated wire loads, made before gm_core was drawn. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst and best cases.
+Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `headroom`, `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst and best cases.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
-| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.29x, 10.72x | 8.73x, ff_cold code 0 |
+| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.57x, 10.76x | 9.02x, ff_cold code 0 |
 | Peaking, codes 0 and 7 | at most 1 dB | 0 dB | 0 dB |
-| Zero error against 50 uS / (2 pi Ca), all codes | at most 30% | 2.8 to 4.2% | 25.2%, ff_cold code 0 |
+| Zero error against 50 uS / (2 pi Ca), all codes | at most 30% | 2.5 to 4.1% | 25.7%, ff_cold code 0 |
 | Bit errors, PRBS7 at 100 Mb/s through the 5 MHz channel | 0 | 0 | 0 at every corner |
 | Bits right over one PRBS7 period | 127 | 127 | 127 at every corner |
-| Supply power while receiving | at most 2.8 mW | 1.82 mW | (tt only) |
-| Slicer delay at 10 mV overdrive from the full opposite level | at most 3 ns | 1.15, 1.52 ns | 1.75 ns, ss_hot |
-| Input-referred offset sigma, 30 fixed-seed samples | at most 18 mV | 16.5 mV | (tt only) |
+| Supply power while receiving | at most 2.8 mW | 1.97 mW | (tt only) |
+| Slicer delay at 10 mV overdrive from the full opposite level (schematic) | at most 3 ns | 1.20, 1.30 ns | 1.60 ns, ss_hot |
+| Input-referred offset sigma, 30 fixed-seed samples | at most 18 mV | 13.0 mV | (tt only) |
 | Input common-mode headroom (ap,an; eqp,eqn; op,on) | at least 50 mV | 214 mV | 69 mV, ss_cold (op,on) |
-| Phase margin of every loop | at least 60 deg | 79.8 deg | 77.6 deg, ff_cold |
-| Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 3.0 us | 3.75 us, ss_cold |
+| Phase margin of every loop (gm_core rebuilt from its schematic) | at least 60 deg | 79.8 deg | 77.5 deg, ff_cold |
+| Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 2.9 us | 3.63 us, ss_cold |
+| Overshoot of the lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
+| Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
 | Model against the equalized bandwidth | at most 15% | not built | |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
-| Stretch: tenfold equalization | at least 10x | 9.29x | 8.73x, missed |
+| Stretch: tenfold equalization | at least 10x | 9.57x | 9.02x, missed |
 
-The eye at the slicer input (op,on) over the counted period is 63 mV high and 0.98 UI wide at tt, and 46 mV and 0.92 UI at ff_cold (`ber`). The longest bench is the `ber` transient, 395 s of ngspice analysis time on one thread at ss_hot; the whole `signoff run` took 10 minutes on 8 cores (63 CPU minutes).
+The eye at the slicer input (op,on) over the counted period is 64 mV high and 0.98 UI wide at tt, and 47 mV and 0.92 UI at ff_cold; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, planted layout fault caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's, which is why the code-0 ratio rose from 9.33x to 9.57x at tt (`doc/trade.rst`). The longest bench is the `ber` transient, 788 s of ngspice analysis time at tt on a loaded machine; the whole `.ci/run` took 19 minutes on 8 cores while other sweeps shared them.
+
+The sweeps outside CI are recorded in `doc/crossings.rst` (every binding row met at the four crossings) and `doc/yield.rst` (bit errors under mismatch against each sample's offset).
 
 ## Running it
 
@@ -48,14 +52,14 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the parts still to come (the drawn gm_core in the chain benches and its eqp,eqn wiring, the model and its planted fault, the crossing runs and the datasheet).
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the drawn core's eqp,eqn wiring, which is over its budget, and the parts still to come (the model and its planted fault, and the datasheet). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup` |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, and `unit` for the drawn core |
 | `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS7 error count) and the drivers of the two-step benches |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
 | `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
@@ -65,6 +69,6 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 ## Benches
 
-`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp` and `benches/ber.sp` with the corner's models. The other benches are plain decks.
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp` and `benches/steps.sp` with the corner's models. The other benches are plain decks.
 
 The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
