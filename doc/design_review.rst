@@ -57,7 +57,8 @@ and the reason stands in ``signoff/pending``.
        neutralization caps take the rest. Cp and offset are sized as one trade.
      - ``eq_ac`` code 0 and ``offset`` at tt on the same netlist, three sizings
        side by side in ``doc/trade.rst``. Both rows are met: code 0 at 8.73x
-       at ff_cold, offset sigma 16.5 mV. Done.
+       at ff_cold, offset sigma 16.5 mV on the schematic. On the drawn core
+       code 0 reads 9.02x at ff_cold and the offset sigma 13.0 mV. Done.
    * - 5
      - A model that takes only the unit's gm, ro and Cout misses most of Cp and
        is 22 to 31% off.

@@ -50,7 +50,12 @@ and the device capacitance is not) and 8% under the 18 mV limit. The slicer's
 later push-pull output stage (note *Slicer output stage short of the rails*)
 moved the 30-sample figure to 17.0 mV, 6% under the limit, with the other
 blocks unchanged (``signoff sim signoff/haber_lume.toml offset --corner tt``).
-Drawing the core will add wiring to Cp, which the budget holds at 30 fF a side.
+With the extracted core in its place, the same 30 seeds read 13.0 mV in the
+``signoff run`` of ``.ci/run``, and ``make yield`` read 14.7 mV over its 20
+seeds at tt. The drawn core has the schematic's device sizes, but its fingers
+come out of extraction as separate devices in another order, so each seed
+draws other offsets. We have not traced how much of the drop is that redraw,
+which moves a 30-sample sigma by about 13%, and how much is the split fingers.
 
 The follower's 1/(gm + gmb) stands in series with Ca inside the Gm-C lead's time
 constant. ``eq_ac`` prints it as ``follower_rout_ohm``. ``make follower-sweep``
