@@ -34,7 +34,7 @@ layout-png: layout
 	$(KLAYOUT) -r layout/render_png.py
 
 # README main job: the whole chain at tt, bits, power and eye
-chain: setup
+chain: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/haber_lume.toml ber --corner tt
 
 stimulus:
@@ -44,9 +44,10 @@ clean:
 	rm -rf build
 
 # Rout trade: eq_ac at code 0 with the follower current doubled, on a copy of the tree
-follower-sweep: setup
-	rm -rf build/variants/follower2x && mkdir -p build/variants/follower2x
+follower-sweep: setup layout
+	rm -rf build/variants/follower2x && mkdir -p build/variants/follower2x/build
 	git ls-files | tar -cf - -T - | tar -xf - -C build/variants/follower2x
+	cp -r build/gds build/variants/follower2x/build/
 	cd build/variants/follower2x && patch -s -p1 < tests/cases/follower_double_bias.patch
 	for corner in tt ss_cold ff_cold; do \
 	  PATH=$(CURDIR)/$(BIN):$$PATH signoff sim signoff/haber_lume.toml eq_ac --corner $$corner --at code=0 | head -1; \
@@ -66,7 +67,7 @@ CROSSING_BENCHES ?= eq_ac headroom loops startup slicer
 # ber at the crossing with the lowest code-0 bandwidth
 BER_CROSSING ?= ff_hot
 
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF_SIM) sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j $(CORES) \
@@ -85,7 +86,7 @@ SAMPLES ?= 20
 YIELD_CORNERS ?= tt,ff_cold
 INPUT_OFFSETS ?= -0.035,-0.03,-0.025,-0.02,0.02,0.025,0.03,0.035
 
-yield: setup
+yield: setup layout
 	@mkdir -p build/yield; status=0; \
 	$(SIGNOFF_SIM) sweeps/yield.toml offset --corner $(YIELD_CORNERS) --samples 0 -j $(CORES) \
 	  --out build/yield/offset_nominal > build/yield/offset_nominal.txt 2>&1; \
