@@ -1,6 +1,6 @@
 haber-lume closed-loop steps of the Gm-C lead and the eqp,eqn common-mode loop
 * The steps driver fits the code's zero first and sets fchan to it, so the
-* channel pole is cancelled and the lead's own loop shows in the step.
+* channel pole is cancelled and the Gm-C lead's own loop shows in the step.
 
 .param code=0 fchan=5e6
 .param rsource=50 rchannel=950 vstep=0.1 tedge=1n

@@ -29,7 +29,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Input common-mode headroom (ap,an; eqp,eqn; op,on) | at least 50 mV | 214 mV | 69 mV, ss_cold (op,on) |
 | Phase margin of every loop (gm_core rebuilt from its schematic) | at least 60 deg | 79.8 deg | 77.5 deg, ff_cold |
 | Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 2.9 us | 3.63 us, ss_cold |
-| Overshoot of the lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
+| Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
 | Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
 | Model against the equalized bandwidth | at most 15% | not built | |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
