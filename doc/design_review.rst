@@ -144,7 +144,10 @@ and the reason stands in ``signoff/pending``.
        figure that offset cancellation will be judged against.
      - ``make yield``: ``ber`` under 20 fixed-seed mismatch samples at tt and
        ff_cold with each sample's offset, and the largest static input offset
-       received without error. Results in ``doc/yield.rst``.
+       received without error. Results in ``doc/yield.rst``: 1 of 20
+       samples fails at each corner (seed 14, offset -44 and -42 mV), the
+       nominal chain receives +/-30 mV at tt and +/-25 mV at ff_cold, and the
+       13.0 mV sigma puts 2.1% and 5.5% of dies beyond those margins.
    * - 14
      - ``loops`` and the reference of ``startup`` rebuild gm_core from its
        subcircuits, so once the core is drawn they would still simulate its

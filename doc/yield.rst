@@ -1,17 +1,17 @@
 Offset against the signal: bit errors under mismatch
 ====================================================
 
-The chain's input-referred offset sigma is 16.5 mV over 30 fixed-seed
-mismatch samples at tt, within the specification's 18 mV (``offset_sigma`` in
-``signoff run signoff/haber_lume.toml``, schematic with wire loads). One bit
-is only +/-50 mV at the input, and the eye at op,on (63 mV at tt, 46 mV at
-ff_cold in ``ber`` of the sign-off run, with a chain gain near 0.8) suggests that it closes for an input
-offset near 39 mV at tt and 29 mV at ff_cold. A Gaussian offset of 16.5 mV
-puts 1.8% of dies beyond 39 mV and 7.9% beyond 29 mV. No row holds this
-figure, so we measure it outside CI with ``make yield``.
+The chain's input-referred offset sigma is 13.0 mV over 30 fixed-seed
+mismatch samples at tt on the drawn core, within the specification's 18 mV
+(``offset_sigma`` in the ``signoff run signoff/haber_lume.toml`` of
+``.ci/run``; the schematic gave 17.0 mV on the same seeds). One bit is only
++/-50 mV at the input, and the eye at op,on suggested that it closes for an
+input offset near 39 mV at tt and 29 mV at ff_cold. No row holds this figure,
+so we measure it outside CI with ``make yield``.
 
-Every figure in this note comes from the schematic netlists with estimated
-wire loads (gm_core is not drawn yet).
+Every figure in this note comes through ``signoff sim`` with gm_core as its
+extracted layout and the other blocks as schematics with estimated wire
+loads.
 
 What the record holds
 ---------------------
@@ -23,10 +23,10 @@ What the record holds
   its own input-referred offset, and ``offset`` without mismatch for the
   nominal trip point.
 - ``ber`` on the nominal chain with a static differential offset added at the
-  source, stepped over ``INPUT_OFFSETS`` (10 to 40 mV in 5 mV steps, both
+  source, stepped over ``INPUT_OFFSETS`` (20 to 35 mV in 5 mV steps, both
   signs), for the largest offset that is received without error.
 - The share of dies that a Gaussian offset puts beyond that range, for the
-  16.5 mV sigma of the sign-off run and for the sigma of the record's own
+  13.0 mV sigma of the sign-off run and for the sigma of the record's own
   samples at each corner.
 
 ``make yield`` runs ``signoff sim sweeps/yield.toml`` for each part, keeps
@@ -81,22 +81,18 @@ vt0 - d_low, and the share beyond is
 which is 2 (1 - Phi(vmax / sigma)) when both sides are equal. The record
 gives both forms, the second with the narrower side as vmax.
 
-Results so far
---------------
+Results
+-------
 
-The full record has not been run. It waits for the slicer's output stage to
-change, because the errors and the margin depend on that stage. The target
-was built and checked with two samples at tt and two offset steps
-(``signoff sim`` takes no single sample), and two samples were run at
-ff_cold to time them:
+The full record was made by ``make yield CORES=4`` with 20 samples at each
+corner and eight static offsets (+/-20, 25, 30 and 35 mV). The ``ber`` part
+with samples took about two hours on four cores while other runs shared the
+machine. Its last step, the static offsets, was started by hand with the
+target's own command line while the samples still ran, and the record was
+then written with ``python3 -m haber_lume.yield_record build/yield --corners
+tt,ff_cold --samples 20 --input-offsets=-0.035,-0.03,-0.025,-0.02,0.02,0.025,0.03,0.035``.
 
-::
-
-    make yield SAMPLES=2 YIELD_CORNERS=tt INPUT_OFFSETS=0.035,0.04 CORES=2
-    signoff sim sweeps/yield.toml ber --corner ff_cold --samples 2 --at bitrate=100e6 -j 2
-    signoff sim sweeps/yield.toml offset --corner ff_cold --samples 2
-
-.. list-table:: Mismatch samples, ``ber`` at 100 Mb/s and ``offset`` with the same seed
+.. list-table:: Samples that lose bits (the other 19 at each corner received all 127)
    :header-rows: 1
 
    * - Corner
@@ -105,95 +101,74 @@ ff_cold to time them:
      - Errors
      - Bits right
      - Eye at op,on (mV)
-     - op_first_bit_mv, ber / offset
    * - tt
-     - nominal
-     - -1.52
-     - 0
-     - 127
-     - 63.0
-     - -38.9353 / -38.9354
-   * - tt
-     - 1
-     - 35.57
+     - 14
+     - -43.98
      - 32
      - 95
-     - 20.4
-     - -66.8142 / -66.8143
-   * - tt
-     - 2
-     - 23.41
-     - 0
-     - 127
-     - 64.1
-     - -55.3372 / -55.3373
+     - 23.3
    * - ff_cold
-     - nominal
-     - -9.46
-     - 0
-     - 127
-     - 46.3
-     - -39.2305 / -39.231
-   * - ff_cold
-     - 1
-     - 25.70
-     - 5
-     - 122
-     - 22.2
-     - -65.6574 / -65.6575
-   * - ff_cold
-     - 2
-     - 15.03
-     - 0
-     - 127
-     - 46.8
-     - -55.5647 / -55.5648
+     - 14
+     - -42.06
+     - 37
+     - 90
+     - 29.8
 
-.. list-table:: Nominal chain at tt, static offset added at the source
+.. list-table:: Whole record
    :header-rows: 1
 
-   * - input_offset (mV)
-     - Errors
-     - Bits right
-   * - 0
-     - 0
-     - 127
-   * - +35
-     - 32
-     - 95
-   * - +40
-     - 32
-     - 95
+   * - Figure
+     - tt
+     - ff_cold
+   * - Samples with errors
+     - 1 of 20
+     - 1 of 20
+   * - Offset sigma of the 20 samples (mV)
+     - 14.73
+     - 14.58
+   * - Largest offset of a sample received without error (mV)
+     - -24.78 (seed 11)
+     - -22.15 (seed 10)
+   * - Nominal trip point (mV)
+     - -0.45
+     - 0.47
+   * - Static offset received without error (mV added at the source)
+     - -30 to +30 (35 fails, 32 errors)
+     - -25 to +25 (30 fails, 32 errors)
+   * - Dies beyond the margin, sigma 13.0 mV of the offset_sigma row
+     - 2.1%
+     - 5.5%
+   * - Dies beyond the margin, sigma of these 20 samples
+     - 4.2%
+     - 8.6%
+   * - Largest difference of op_first_bit_mv, ber against offset
+     - 0.0002 mV
+     - 0.0002 mV
 
-Two of the four samples fail, one at each corner. At tt the sample with a
-35.6 mV trip point loses 32 bits of the period, and the nominal chain loses
-the same 32 bits with 35 mV added at the source. The margin at tt is
-therefore below 35 mV, short of the 39 mV that the op,on eye suggests, so the
-eye alone overstates it. With the 16.5 mV sigma of the sign-off run, a margin
-under 35 mV on the side that was stepped puts at least 1.69% of dies beyond it
-(1 - Phi(35 / 16.5)), and at least 3.4% if the other side is alike. Sample 1
-suggests that it is, since its trip point of +35.6 mV stands for -37.1 mV
-added to the nominal chain. At
-ff_cold a trip point of 25.7 mV, 35 mV from the nominal -9.5 mV, already
-costs 5 bits. These are two samples a corner and bound nothing yet. The
-design failure is kept in the note on offset yield.
+The pairing held for all 40 samples, so each sample's offset is that of the
+die that ``ber`` simulated. The samples agree with the static steps. Seed 14
+sits 44 and 42 mV from nominal and fails at both corners, and every other
+sample lies within 25 mV and passes. The margin is symmetric to within the
+5 mV step, and it is narrower than the op,on eye suggested (30 mV against 39
+at tt, 25 against 29 at ff_cold). Those eye figures came from the schematic
+before the slicer changed, and we have not traced which bits fail first. The
+steps are 5 mV apart, so each margin is known to 5 mV and the shares above
+are those of the last passing step. The specification's limit is met, so
+these shares are the figure that offset cancellation must improve.
 
 The ``ber_200m`` line that ``signoff sim`` prints for these runs is at
 100 Mb/s, because ``--at bitrate=100e6`` takes the place of that row's own
 bit rate. It is no 200 Mb/s figure.
 
-Running the full record
------------------------
+Running it
+----------
 
 ::
 
-    make yield                  # 20 samples at tt and ff_cold, 14 offset steps, CORES=4
+    make yield                  # 20 samples at tt and ff_cold, 8 offset steps, CORES=4
     make yield SAMPLES=30       # more samples; the seeds stay fixed (1 to SAMPLES)
 
-One ``ber`` sample took 191 to 219 s at tt (168 to 195 s of ngspice analysis
-time in the transient) and 199 to 237 s at ff_cold (178 to 208 s), each on
-one core with four runs at once. The full record is 70 ``ber`` runs (20
-samples, the nominal chain and 14 offset steps at each of two corners), about
-4.2 CPU hours, so about 65 minutes on four cores. The ``offset`` runs take
-seconds. The check above took 10 minutes 21 seconds on two cores
-(17.5 CPU minutes).
+On the drawn core one ``ber`` sample took about 12 minutes on one core with
+eight runs sharing the machine (723 to 788 s of ngspice analysis time in
+the transients of ``.ci/run``, against about 190 s on the schematic). The
+full record is 58 ``ber`` runs, about 11 CPU hours at that rate.

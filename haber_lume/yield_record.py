@@ -131,7 +131,7 @@ def share_beyond(high, low, sigma):
 
 
 def record(folder, corners, samples, steps, reference_sigma_mv):
-    lines = ["Schematic with estimated wire loads (no layout drawn).", ""]
+    lines = ["gm_core extracted from its layout, the other blocks schematic with estimated wire loads.", ""]
     offsets = offset_samples(folder / "offset", corners, samples)
     nominal = {}
     for corner in corners:
@@ -211,7 +211,7 @@ def main(argv=None):
     parser.add_argument("--corners", required=True)
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--input-offsets", required=True, help="the steps given to --at input_offset, in volts")
-    parser.add_argument("--reference-sigma-mv", type=float, default=16.5)
+    parser.add_argument("--reference-sigma-mv", type=float, default=13.0, help="offset_sigma of the last signoff run")
     args = parser.parse_args(argv)
     try:
         steps = [float(value) for value in args.input_offsets.split(",")]
