@@ -169,6 +169,7 @@ Running it
     make yield SAMPLES=30       # more samples; the seeds stay fixed (1 to SAMPLES)
 
 On the drawn core one ``ber`` sample took about 12 minutes on one core with
-eight runs sharing the machine (723 to 788 s of ngspice analysis time in
-the transients of ``.ci/run``, against about 190 s on the schematic). The
+eight runs sharing the machine. On an idle machine the transient of ``.ci/run``
+takes 444 to 507 s of ngspice analysis time, against about 190 s for a
+schematic sample. The
 full record is 58 ``ber`` runs, about 11 CPU hours at that rate.
