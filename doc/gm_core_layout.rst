@@ -86,7 +86,11 @@ DRC finds no error and LVS matches 215 devices and 95 nets once parallel fingers
 are merged and the dummies dropped. The block is 17,556 um2 and Magic puts
 1,436 fF of wiring capacitance in it (``gm_core.wiring_fF``). The planted
 fault ``tests/faults/gm_core_swapped_pair.patch`` contacts every unit pair ABAB
-instead of ABBA, and LVS catches it.
+instead of ABBA, and LVS catches it. The second,
+``tests/faults/gm_core_half_tail.patch``, draws every unit tail at one bias unit
+instead of two, in the schematic and the layout alike. That core is still clean
+in DRC and LVS, but the eqp,eqn common mode falls to 135 to 193 mV and unit gm
+to 24.3 to 33.4 uS over the corners, which fails unit_gm.
 
 The ``unit`` bench holds eqp,eqn through 1 F, so they sit at the operating
 common mode that the core sets and are held at 1 MHz. gm_us is taken with
