@@ -7,7 +7,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout layout-png chain stimulus follower-sweep crossings yield clean
+.PHONY: setup test model layout layout-png chain stimulus follower-sweep crossings yield clean
 
 setup: $(BIN)/pytest
 
@@ -17,13 +17,20 @@ $(BIN)/pytest: requirements.txt
 	touch $@
 
 # README test command: unit tests, every signoff configuration, then the open items
-test: setup layout
+test: setup layout model
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  PATH=$(CURDIR)/$(BIN):$$PATH signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# Verilog-A model of the chain, compiled for ngspice
+model: build/model/haber_lume.osdi
+
+build/model/haber_lume.osdi: model/haber_lume.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # gm_core drawn from the kit's PCells; the GDS is never committed
 layout:

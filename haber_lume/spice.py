@@ -43,8 +43,8 @@ class Setup:
             lines.append(f"osdi {path}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, template, params=None):
-        """Run a bench deck with the corner's header, the cells and parameter overrides."""
+    def run(self, name, template, params=None, osdi=()):
+        """Run a bench deck with the corner's header, the cells, parameter overrides and extra OSDI models."""
         body = (ROOT / template).read_text().splitlines()
         title, body = body[0], body[1:]
         while body and body[-1].strip().lower() in ("", ".end"):
@@ -64,7 +64,12 @@ class Setup:
         deck.append(".end")
         work = self.folder / name
         work.mkdir(exist_ok=True)
-        (work / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+        init = (self.folder / ".spiceinit").read_text()
+        for path in osdi:
+            if not Path(path).is_file():
+                raise SpiceError(f"compiled model {path} is missing")
+            init += f"osdi {path}\n"
+        (work / ".spiceinit").write_text(init)
         (work / "run.sp").write_text("\n".join(deck) + "\n")
         for old in work.glob("*.raw"):
             old.unlink()

@@ -1,0 +1,44 @@
+haber-lume Verilog-A model, AC response through the RC channel at one code
+* The model bench sets every parameter of the model from its own block
+* measurements at this corner, and fchan to the transistor chain's fitted zero.
+
+.param code=0 fchan=5e6
+.param rsource=50 rchannel=950
+.param cchannel={1/(6.283185307*(rsource+rchannel)*fchan)}
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+.param follower_gain=0.87 follower_rout=120 gm1=48e-6 gm_unit=48e-6 ro=5e6 cout=10e-15
+.param ca_fixed=1.59e-12 ca_step=1.4e-12 cp=0.2e-12 cp_step=0 amp_gain=10 amp_pole=300e6
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* SOURCE AND RC CHANNEL
+Vsp sp 0 dc {vcm_in} ac 0.5
+Vsn sn 0 dc {vcm_in} ac 0.5 180
+Rsp sp chp {rsource}
+Rsn sn chn {rsource}
+Rchp chp inp {rchannel}
+Rchn chn inn {rchannel}
+Cchp inp 0 {cchannel}
+Cchn inn 0 {cchannel}
+
+* CODE PINS
+Vc0 code0 0 {vdd*bit0}
+Vc1 code1 0 {vdd*bit1}
+Vc2 code2 0 {vdd*bit2}
+
+* MODEL AND ITS LOAD
+Nchain inp inn code0 code1 code2 dout vdd 0 chain
+.model chain haber_lume follower_gain={follower_gain} follower_rout={follower_rout}
++ gm1={gm1} gm_unit={gm_unit} ro={ro} cout={cout} ca_fixed={ca_fixed} ca_step={ca_step}
++ cp={cp} cp_step={cp_step} amp_gain={amp_gain} amp_pole={amp_pole}
+Cwire dout 0 20f
+
+.control
+op
+ac dec 40 1e3 2e9
+let sig = v(sp) - v(sn)
+let chain_out = v(nchain#op) - v(nchain#on)
+write model_ac.raw sig chain_out
+.endc
+.end

@@ -1,0 +1,83 @@
+// haber-lume receive chain as a small-signal model with a tanh slicer, for OpenVAF.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module haber_lume(inp, inn, code0, code1, code2, dout, vdd, vss);
+    inout inp, inn, code0, code1, code2, dout, vdd, vss;
+    electrical inp, inn, code0, code1, code2, dout, vdd, vss;
+    electrical ap, an, eqp, eqn, op, on, slice;          // ngspice names them INSTANCE#NODE
+
+    // FOLLOWER
+    parameter real follower_gain = 0.87 from (0:inf);
+    parameter real follower_rout = 120 from (0:inf);     // ohm
+
+    // GM-C LEAD
+    parameter real gm1 = 48e-6;                          // input unit, at the follower's output level
+    parameter real gm_unit = 48e-6 from (0:inf);         // one of the twelve load units
+    parameter real ro = 5e6 from (0:inf);                // one unit's output resistance
+    parameter real cout = 10e-15 from [0:inf);           // one unit's output capacitance
+    parameter real ca_fixed = 1.59e-12 from (0:inf);     // Ca at code 0
+    parameter real ca_step = 1.4e-12 from [0:inf);       // Ca added by each code step
+    parameter real cp = 0.2e-12 from [0:inf);            // Cp less the units' own, at code 0
+    parameter real cp_step = 0 from (-inf:inf);          // Cp added by each code step
+
+    // POST_AMP
+    parameter real amp_gain = 10 from (0:inf);
+    parameter real amp_pole = 300e6 from (0:inf);        // Hz
+    parameter real amp_rout = 8.7e3 from (0:inf);        // sets the scale of the pole's RC only
+
+    // SLICER
+    parameter real slicer_range = 2e-3 from (0:inf);     // V, half-width of the tanh at the input
+    parameter real slicer_pole = 150e6 from (0:inf);     // Hz
+    parameter real slicer_rout = 200 from (0:inf);
+
+    // CODE PINS AND SUPPLY
+    parameter real code_width = 0.02 from (0:inf);       // V, softness of the pin threshold
+    parameter real supply_current = 1.64e-3 from [0:inf);
+
+    real supply, code, ca, cpar, slice_level;
+
+    analog begin
+        supply = V(vdd, vss);
+
+        // CODE
+        code = 0.5 * (1 + tanh((V(code0, vss) - supply / 2) / code_width))
+             + 1.0 * (1 + tanh((V(code1, vss) - supply / 2) / code_width))
+             + 2.0 * (1 + tanh((V(code2, vss) - supply / 2) / code_width));
+        ca = ca_fixed + code * ca_step;
+        cpar = cp + code * cp_step;
+
+        // FOLLOWER
+        // ap = +Af (inp - inn)/2 and an = -Af (inp - inn)/2, each through Rout
+        I(ap, vss) <+ (V(ap, vss) - follower_gain * V(inp, inn) / 2) / follower_rout;
+        I(an, vss) <+ (V(an, vss) + follower_gain * V(inp, inn) / 2) / follower_rout;
+
+        // GM-C LEAD
+        // Ca from ap to eqp; gm1 crossed into eqp,eqn; twelve units as a
+        // differential load; every unit's ro and Cout on each side.
+        // eqp,eqn = (gm1 + s Ca) / (12 gm_unit + 13/ro + s (Ca + 13 cout + cp)) ap,an
+        I(ap, eqp) <+ ddt(ca * V(ap, eqp));
+        I(an, eqn) <+ ddt(ca * V(an, eqn));
+        I(eqp, vss) <+ -gm1 * V(ap, an) / 2 + 12 * gm_unit * V(eqp, eqn) / 2
+                     + 13 * V(eqp, vss) / ro + ddt((13 * cout + cpar) * V(eqp, vss));
+        I(eqn, vss) <+ gm1 * V(ap, an) / 2 - 12 * gm_unit * V(eqp, eqn) / 2
+                     + 13 * V(eqn, vss) / ro + ddt((13 * cout + cpar) * V(eqn, vss));
+
+        // POST_AMP
+        // op,on = +-A (eqp - eqn)/2 / (1 + s/(2 pi fp))
+        I(op, vss) <+ (V(op, vss) - amp_gain * V(eqp, eqn) / 2) / amp_rout
+                    + ddt(V(op, vss)) / (`M_TWO_PI * amp_pole * amp_rout);
+        I(on, vss) <+ (V(on, vss) + amp_gain * V(eqp, eqn) / 2) / amp_rout
+                    + ddt(V(on, vss)) / (`M_TWO_PI * amp_pole * amp_rout);
+
+        // SLICER
+        // dout = vdd/2 (1 + tanh((op - on)/range)) after one pole, a gain of vdd/(2 range)
+        slice_level = supply / 2 * (1 + tanh(V(op, on) / slicer_range));
+        I(slice, vss) <+ (V(slice, vss) - slice_level) / slicer_rout
+                       + ddt(V(slice, vss)) / (`M_TWO_PI * slicer_pole * slicer_rout);
+        I(dout, vss) <+ (V(dout, vss) - V(slice, vss)) / slicer_rout;
+
+        // SUPPLY
+        I(vdd, vss) <+ supply_current;
+    end
+endmodule
