@@ -7,7 +7,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test layout layout-png chain stimulus follower-sweep crossings yield clean
+.PHONY: setup test layout layout-png chain stimulus follower-sweep crossings yield datasheet clean
 
 setup: $(BIN)/pytest
 
@@ -39,6 +39,13 @@ chain: setup layout
 
 stimulus:
 	$(PYTHON) -m haber_lume.stimulus
+
+# doc/datasheet_*.png and doc/datasheet_table.rst from the folder of a signoff run
+RUN ?= build/signoff/haber_lume
+LABEL ?= signoff run in $(RUN)
+
+datasheet: setup
+	$(BIN)/python -m haber_lume.datasheet $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build

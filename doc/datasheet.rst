@@ -1,0 +1,277 @@
+haber-lume post-equalizer and data slicer
+=========================================
+
+haber-lume equalizes the differential output of a visible-light receiver's TIA
+and slices it into CMOS bits at 100 Mb/s. The LED limits the TIA output to a
+single pole between 0.7 and 5 MHz. A Gm-C lead cancels that pole with a zero
+set by a 3-bit code and places its own pole at least eight times higher. A
+post-amplifier restores part of the lead's DC gain of 1/12, and a clockless
+slicer drives dout to the rails. The block is built in IHP SG13G2 on sg13_lv
+MOS, rppd and cap_cmim, and every block is transistor level.
+
+The lead's transfer function is
+
+    H(s) = (gm1 + s Ca) / (gm2 + s (Ca + Cp))
+
+with gm1 one gm unit and gm2 twelve copies of it. The zero gm1/Ca cancels the
+channel pole, and the equalized bandwidth over the channel pole is
+12 Ca/(Ca + Cp). That is a ratio of matched parts, so the process corner
+hardly moves it. Both roots are real, so the cancellation adds no resonant
+peaking.
+
+Block diagram
+-------------
+
+::
+
+    inp,inn --> sf_buffer --ap,an--> lead: gm1 + Ca(code) + 12 x gm2 --eqp,eqn--> post_amp --op,on--> slicer --> dout
+     0.9 V CM    NMOS followers       H(s) = (gm1 + sCa) / (gm2 + s(Ca + Cp))       gain ~10       preamp, gain stage,
+                                      zero gm1/Ca, pole gm2/(Ca + Cp)                              push-pull, inverter
+    code[2:0] --> cap_bank (1.59 pF + k x 1.4 pF a side)
+    gm_core: 13 gm_unit, eqp,eqn CMFB, constant-gm bias_gen with start-up; it biases every other block
+
+gm_core holds the 13 gm units, the common-mode feedback on eqp,eqn and the
+constant-gm bias with its start-up circuit. It is the drawn part of the block.
+The other blocks are used as schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 48
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - inp
+     - input
+     - 0.9 V common mode, 100 mVpp differential with inn
+     - Positive data input from the TIA
+   * - inn
+     - input
+     - 0.9 V common mode, 100 mVpp differential with inp
+     - Negative data input from the TIA
+   * - code0
+     - input
+     - CMOS at vdd
+     - Code bit 0, adds 1.4 pF to Ca on each side
+   * - code1
+     - input
+     - CMOS at vdd
+     - Code bit 1, adds 2.8 pF to Ca on each side
+   * - code2
+     - input
+     - CMOS at vdd
+     - Code bit 2, adds 5.6 pF to Ca on each side
+   * - dout
+     - output
+     - CMOS at vdd
+     - Sliced data, high when inp is above inn
+   * - vdd
+     - supply
+     - 1.14 to 1.32 V
+     - Supply of every block
+   * - vss
+     - ground
+     - 0 V
+     - Ground
+
+The code k = code0 + 2 code1 + 4 code2 selects Ca = 1.59 pF + k x 1.4 pF on
+each side. The code whose zero lies nearest the channel pole should be
+selected. The nominal zero is 50 uS / (2 pi Ca):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Ca (pF)
+     - 1.59
+     - 2.99
+     - 4.39
+     - 5.79
+     - 7.19
+     - 8.59
+     - 9.99
+     - 11.39
+   * - Nominal zero (MHz)
+     - 5.00
+     - 2.66
+     - 1.81
+     - 1.37
+     - 1.11
+     - 0.93
+     - 0.80
+     - 0.70
+
+The zero is not trimmed. The fitted zeros at every corner are plotted under
+Equalizer response.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.14 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - Input common mode
+     - 0.9 V
+   * - Input signal
+     - 100 mVpp differential
+   * - Channel pole (LED and TIA)
+     - 0.7 to 5 MHz
+   * - Data
+     - OOK, 100 Mb/s
+   * - dout load
+     - one sg13g2_buf_1 input and 20 fF of wire
+
+Electrical characteristics
+--------------------------
+
+The table below is generated from one ``signoff run
+signoff/haber_lume.toml`` and names that run in every row. The corners are
+tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and
+ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst case on the
+slow corners and their best case on the fast one. Min and Max are taken over
+every corner and every code, node or loop that the row covers, and Typ over
+the same at tt alone.
+
+The Source column gives the netlist that made each figure:
+
+- extracted core: gm_core from its Magic extraction (wiring capacitance
+  only), the other blocks as schematics with estimated wire loads
+- schematic: every block from its schematic (the slicer bench, and the loop
+  bench, which rebuilds gm_core from its schematic subcircuits to open the loops)
+- extracted core with schematic input ranges or reference: the operating
+  points come from the chain with the extracted core, and the headroom bench's
+  input ranges or the start-up bench's reference from schematic subcircuits
+- model: the Verilog-A model of the chain
+
+signoff's own summary calls every row "met on the schematic", because the
+configuration is of kind models and not every block is drawn. The Source
+column follows the netlists that the benches actually used.
+
+.. include:: datasheet_table.rst
+
+A settling time of 0 us means that the node was already inside its band when
+the supply reached 90%, which happens for the common modes on the 100 us ramp.
+
+Equalizer response
+~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet_response.png
+
+   Response from the channel's source to op,on at tt for every code, with the
+   channel pole at the code's fitted zero (CI signoff run on commit ca0a00e,
+   extracted core).
+
+.. figure:: datasheet_codes.png
+
+   Fitted zero and bandwidth ratio against code at every corner (CI signoff
+   run on commit ca0a00e, extracted core).
+
+In this run code 0 has the narrowest ratio, 9.02x at ff_cold, where cap_cmim
+is at its best case and the device capacitance at eqp,eqn is not. The zero
+error is largest at ff_cold code 0 (25.7%), where most of it is the RC product
+of rppd and cap_cmim.
+
+Receive eye
+~~~~~~~~~~~
+
+.. figure:: datasheet_eye.png
+
+   Eyes at op,on and at dout over the counted PRBS7 period at 100 Mb/s, at tt
+   and at ff_cold, the corner with the smallest op,on eye (CI signoff run on
+   commit ca0a00e, extracted core).
+
+The counted period is the second PRBS7 period, which starts 127 bit times
+after the first bit. The eye height in each title is the ``ber`` bench's
+eye_height_mv, read at the sampling point of the error count.
+
+Mismatch and yield
+------------------
+
+The offset_sigma row gives 13.0 mV over 30 fixed-seed samples at tt. One bit
+is only +/-50 mV at the input, so we also count bit errors under mismatch
+outside CI (``make yield``). The record is *Offset against the signal: bit
+errors under mismatch*, made with gm_core from its extraction and the other
+blocks as schematics, 20 fixed-seed samples at each of tt and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Samples with bit errors
+     - 1 of 20 (seed 14, offset -43.98 mV)
+     - 1 of 20 (seed 14, offset -42.06 mV)
+   * - Static input offset received without error
+     - -30 to +30 mV
+     - -25 to +25 mV
+   * - Offset sigma of the 20 samples
+     - 14.73 mV
+     - 14.58 mV
+   * - Dies beyond the margin at the 13.0 mV sigma of offset_sigma
+     - 2.1%
+     - 5.5%
+   * - Dies beyond the margin at the sigma of the 20 samples
+     - 4.2%
+     - 8.6%
+
+No row of the specification holds these shares. They are the figure that an
+offset-cancellation loop would be judged against.
+
+Layout
+------
+
+.. figure:: gm_core_layout.png
+
+   gm_core as drawn from the kit's PCells (``make layout-png``).
+
+The 13 units stand in one common-centroid row with gm1 in the middle, six gm2
+units on each side and a dummy at each end. The bias and the CMFB sit under the
+row. The drawn core passes its own ``signoff run signoff/gm_core.toml`` with no
+DRC error and an LVS match, and is described in *Drawn gm_core*.
+
+Behavioural model
+-----------------
+
+.. note::
+
+   Reserved for the Verilog-A model of the chain. The model and its command
+   bench are not built yet, so the model_agreement row has no figure in this
+   run and reads "not measured" in the table above.
+
+This section will give the model's parameters at each corner (the unit's gm,
+ro and output capacitance, and Cp as Im(Y)/w at eqp,eqn less Ca) and its
+bandwidth against the extracted chain at codes 0 and 7. The specification
+limits the difference to 15% at every corner.
+
+Regenerating the figures
+------------------------
+
+The plots and the table are written by ``haber_lume/datasheet.py`` from the
+output folder of a signoff run::
+
+    make datasheet                                   # RUN=build/signoff/haber_lume
+    make datasheet RUN=path/to/run LABEL="name of the run"
+
+The figures in this document come from the CI signoff run on commit ca0a00e
+on a clean clone. The script fails on a missing run folder, raw file or
+figure, and on any log line that it cannot read, rather than leave a plot or a
+row out.

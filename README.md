@@ -37,6 +37,8 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 
 The eye at the slicer input (op,on) over the counted period is 64 mV high and 0.98 UI wide at tt, and 47 mV and 0.92 UI at ff_cold; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, planted layout fault caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's, which is why the code-0 ratio rose from 9.33x to 9.57x at tt (`doc/trade.rst`). The longest bench is the `ber` transient, 444 to 507 s of ngspice analysis time a corner on one thread (about 400 s before the core was drawn), and the whole `.ci/run` took 13 minutes on 8 cores.
 
+The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
+
 The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every binding row is met at the four crossings of the corners (`make crossings`). Under 20 fixed-seed mismatch samples at tt and at ff_cold, one sample at each corner (offset near -43 mV) loses bits, and the nominal chain receives a static offset of +/-30 mV at tt and +/-25 mV at ff_cold, so the 13.0 mV sigma puts 2.1% and 5.5% of dies beyond the margin (`make yield`). No row of the specification holds that share.
 
 ## Running it
