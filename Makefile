@@ -7,7 +7,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup test model layout layout-png chain stimulus follower-sweep crossings yield datasheet clean
+.PHONY: setup test model layout layout-png chain stimulus follower-sweep crossings yield code-map long-pattern datasheet clean
 
 setup: $(BIN)/pytest
 
@@ -113,4 +113,30 @@ yield: setup layout
 	$(BIN)/python -m haber_lume.yield_record build/yield --corners $(YIELD_CORNERS) --samples $(SAMPLES) \
 	  --input-offsets=$(INPUT_OFFSETS) > build/yield/record.txt || status=1; \
 	cat build/yield/record.txt; \
+	exit $$status
+
+# OUTSIDE CI: MODEL RECORDS
+# The model takes its parameters from block runs at each corner, so each record first
+# builds the layout and the model. Output stays in build/<record>/.
+MAP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+MAP_BITRATE ?= 100e6
+# the corner with the smallest op,on eye in ber
+LONG_CORNER ?= ff_cold
+
+code-map: setup layout model
+	@mkdir -p build/code_map; status=0; \
+	$(SIGNOFF_SIM) signoff/haber_lume.toml code_map --corner $(MAP_CORNERS) --at bitrate=$(MAP_BITRATE) -j $(CORES) \
+	  --out build/code_map/$(MAP_BITRATE) > build/code_map/$(MAP_BITRATE).txt 2>&1 || status=1; \
+	cat build/code_map/$(MAP_BITRATE).txt; \
+	for corner in $$(echo $(MAP_CORNERS) | tr ',' ' '); do \
+	  table=$$(find build/code_map/$(MAP_BITRATE) -path "*/code_map/$${corner}_bitrate_*/code_map.txt"); \
+	  if [ -z "$$table" ]; then echo "code-map: no table for $$corner" >&2; status=1; else cat $$table; fi; \
+	done; \
+	exit $$status
+
+long-pattern: setup layout model
+	@mkdir -p build/long_pattern; status=0; \
+	$(SIGNOFF_SIM) signoff/haber_lume.toml long_pattern --corner $(LONG_CORNER) \
+	  --out build/long_pattern/run > build/long_pattern/sim.txt 2>&1 || status=1; \
+	cat build/long_pattern/sim.txt; \
 	exit $$status

@@ -63,9 +63,14 @@ and the reason stands in ``signoff/pending``.
      - A model that takes only the unit's gm, ro and Cout misses most of Cp and
        is 22 to 31% off.
      - serious
-     - The model bench will measure Cp as Im(Y)/w at eqp,eqn with the bank,
-       post_amp and slicer attached.
-     - Not built yet (``model`` in ``signoff/pending``).
+     - The ``model`` bench measures Cp in place as Im(Y)/w at eqp,eqn less Ca,
+       with the bank at the code, post_amp and slicer attached and ap,an at AC
+       ground, at the chain's -3 dB frequency of that code.
+     - ``model`` at every corner, codes 0 and 7, prints ``cp_ff_code0`` and
+       ``cp_ff_code7`` beside ``bw_error_pct`` (row model_agreement). It also
+       reruns the model with the units' Cout alone
+       (``cout_only_error_pct_code0``), which reads 15.1% at ff_cold code 0
+       against 0.5% with the measured Cp (*Verilog-A model of the chain*). Done.
    * - 6
      - Start-up timed against its own final value passes a bias stuck at zero.
      - serious
@@ -105,11 +110,13 @@ and the reason stands in ``signoff/pending``.
        in place of 1.4 pF puts code 1's zero 34% low, which a signed error
        passes.
      - serious
-     - ``zero_error_pct`` is the magnitude of the error.
+     - ``zero_error_pct`` and ``bw_error_pct`` are magnitudes, and the model's
+       Cp is Im(Y)/w less Ca.
      - pytest ``test_zero_error_is_a_magnitude`` (a zero 32% low must read
-       over 30). Done for the zero. The model's ``bw_error_pct`` and its Cp
-       (Im(Y)/w less Ca) come with the model, and the rule stands in the
-       ``model`` row of ``signoff/pending``.
+       over 30) and ``test_model_too_low_reads_as_its_magnitude`` (a model
+       20% low reads 20%, not -20%), with
+       ``test_worst_code_in_either_order`` for the worse of codes 0 and 7.
+       Done.
    * - 11
      - A slicer bench that toggles between -10 and +10 mV meets 2 ns while the
        real step from the post_amp's full level takes twice as long.

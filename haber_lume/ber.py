@@ -31,6 +31,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="PRBS7 bit-error run of the whole chain")
     parser.add_argument("--ramp", type=float, default=0.0,
                         help="start from a supply ramp of this many seconds instead of the operating point")
+    parser.add_argument("--pole", type=float, default=CHANNEL_POLE,
+                        help="channel pole in Hz; the code whose zero lies nearest it is used")
     args = parser.parse_args(argv)
     bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
     bit_time = 1 / bitrate
@@ -39,8 +41,9 @@ def main(argv=None):
     try:
         setup = Setup()
         zeros = {code: fit_code(setup, code).zero_hz for code in range(8)}
-        code = nearest_code(zeros)
-        folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "tramp": args.ramp, "tdelay": delay})
+        code = nearest_code(zeros, args.pole)
+        folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "fchan": args.pole,
+                                                   "tramp": args.ramp, "tdelay": delay})
         plot = read_raw(folder / "ber.raw")[0]
         analysis = re.findall(r"Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
         if len(analysis) != 1:

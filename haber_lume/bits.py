@@ -34,6 +34,19 @@ def pwl_points(bits, bit_time, edge, low, high, start=0.0):
     return points
 
 
+def prbs15(length=32767, seed=0x7FFF):
+    """PRBS15 from x^15 + x^14 + 1, first bit first."""
+    if not 0 < seed < 1 << 15:
+        raise ValueError("seed must be a non-zero 15-bit value")
+    state = seed
+    bits = []
+    for _ in range(length):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | bit) & 0x7FFF
+        bits.append(bit)
+    return np.array(bits, dtype=int)
+
+
 @dataclass
 class BitCount:
     errors: int

@@ -165,19 +165,38 @@ def chain_bandwidth(setup, code, fchan):
     return bandwidth_3db(freq, chain)
 
 
+@dataclass
+class Agreement:
+    params: Parameters
+    measured: dict  # parts of each code
+    zeros: dict  # transistor chain's fitted zero of each code
+    chain: dict  # transistor chain's bandwidth, channel pole at that zero
+
+
+def measure(setup):
+    """Block measurements at this corner, the model's parameters and the chain's bandwidth at codes 0 and 7."""
+    if not OSDI.is_file():
+        raise SpiceError(f"{OSDI} is missing; make model compiles it")
+    zeros, chain, measured = {}, {}, {}
+    for code in CODES:
+        fit = fit_code(setup, code)
+        zeros[code] = fit.zero_hz
+        chain[code] = chain_bandwidth(setup, code, fit.zero_hz)
+        measured[code] = parts(setup, code, chain[code])
+    unit_figures = unit(setup, measured[CODES[0]]["ap_level"])
+    params = parameters(measured[CODES[0]], measured[CODES[1]], unit_figures)
+    return Agreement(params, measured, zeros, chain)
+
+
+def model_zero(params, code):
+    return params.gm1 / (2 * np.pi * (params.ca_fixed + code * params.ca_step))
+
+
 def main():
     try:
         setup = Setup()
-        if not OSDI.is_file():
-            raise SpiceError(f"{OSDI} is missing; make model compiles it")
-        zeros, chain, measured = {}, {}, {}
-        for code in CODES:
-            fit = fit_code(setup, code)
-            zeros[code] = fit.zero_hz
-            chain[code] = chain_bandwidth(setup, code, fit.zero_hz)
-            measured[code] = parts(setup, code, chain[code])
-        unit_figures = unit(setup, measured[CODES[0]]["ap_level"])
-        params = parameters(measured[CODES[0]], measured[CODES[1]], unit_figures)
+        found = measure(setup)
+        params, measured, zeros, chain = found.params, found.measured, found.zeros, found.chain
         model = {code: model_bandwidth(setup, params, code, zeros[code]) for code in CODES}
         errors = {code: bw_error_pct(model[code], chain[code]) for code in CODES}
         # the same model with Cp left at the units' own Cout, which is how Cp is usually missed

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from haber_lume.ber import nearest_code
-from haber_lume.bits import BitError, count_errors, prbs7, pwl_points
+from haber_lume.bits import BitError, count_errors, prbs7, prbs15, pwl_points
 from haber_lume.measure import MeasureError
 
 BIT = 10e-9
@@ -106,3 +106,11 @@ def test_eye_width_shrinks_with_jitter():
 def test_nearest_code_by_magnitude_of_a_wrong_sign_zero():
     zeros = {0: -4.8e6, 1: -2.6e6, 7: -0.7e6}
     assert nearest_code(zeros) == 0
+
+
+def test_prbs15_period_and_longest_run():
+    bits = prbs15(2 * 32767)
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert bits[:32767].sum() == 16384
+    runs = np.diff(np.flatnonzero(np.diff(np.concatenate(([-1], bits[:32767], [-1])))))
+    assert runs.max() == 15
