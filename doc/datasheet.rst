@@ -135,7 +135,8 @@ Operating conditions
    * - Channel pole (LED and TIA)
      - 0.7 to 5 MHz
    * - Data
-     - OOK, 100 Mb/s
+     - OOK, 100 Mb/s through the 5 MHz channel (see Code selection for the
+       slower channels)
    * - dout load
      - one sg13g2_buf_1 input and 20 fF of wire
 
@@ -251,16 +252,37 @@ DRC error and an LVS match, and is described in *Drawn gm_core*.
 Behavioural model
 -----------------
 
-.. note::
+``model/haber_lume.va`` is a Verilog-A model of the chain for OpenVAF, with
+the pins of the block. It holds the follower (gain and output resistance),
+the Gm-C lead (gm1, twelve load units, every unit's ro and Cout, Ca and Cp at
+the code), post_amp (gain and one pole) and a slicer with a continuous tanh
+limiter. The ``model`` bench sets its parameters at each corner from block
+runs on the extracted core and holds its equalized bandwidth to the
+transistor chain's, which the model_agreement row in the table above limits
+to 15%. The model reads 0.1 to 0.5% from the chain at code 0 and 1.7 to 4.8%
+high at code 7 (``signoff sim signoff/haber_lume.toml model`` at the four
+corners). The equations, the source of every parameter and the agreement at
+every corner are in *Verilog-A model of the chain*.
 
-   Reserved for the Verilog-A model of the chain. The model and its command
-   bench are not built yet, so the model_agreement row has no figure in this
-   run and reads "not measured" in the table above.
+Code selection
+--------------
 
-This section will give the model's parameters at each corner (the unit's gm,
-ro and output capacitance, and Cp as Im(Y)/w at eqp,eqn less Ca) and its
-bandwidth against the extracted chain at codes 0 and 7. The specification
-limits the difference to 15% at every corner.
+The specification holds the bit rate at 100 Mb/s through the 5 MHz channel
+only. The model's code map (*Code map and long pattern*) shows what the other
+channels carry:
+
+- At 100 Mb/s some code receives PRBS7 without error at every corner for a
+  channel pole of 1 MHz and above, codes 0 to 3 from 2.8 MHz up. No code
+  does at 0.7 MHz or below, where the eightfold bandwidth is near 6 MHz. The
+  transistor chain at tt through the 0.7 MHz channel with code 7 counts the
+  same 20 errors in 127 bits as the model.
+- At 50 Mb/s the 0.7 MHz channel is received with codes 3 to 7 at tt and
+  ff_cold, and the 0.5 MHz channel with codes 5 to 7.
+- At ff_cold the 5 MHz channel gives a larger eye with code 1 (65.6 mV) than
+  with code 0 (46.7 mV), the code nearest the pole. Code selection should be
+  made by the eye.
+- A PRBS15 period through the 5 MHz channel at ff_cold is received with no
+  error and a 44.8 mV eye at op,on (model).
 
 Regenerating the figures
 ------------------------

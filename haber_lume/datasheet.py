@@ -207,7 +207,7 @@ def deck_number(params, name, deck):
 # SOURCE OF EACH BENCH
 def bench_source(run, bench):
     if bench == "model":
-        return "model"
+        return "model against the extracted core"
     folder = run / "spec" / bench
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:

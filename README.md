@@ -31,7 +31,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 2.9 us | 3.63 us, ss_cold |
 | Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
 | Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
-| Model against the equalized bandwidth | at most 15% | not built | |
+| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.2%, 2.3% | 4.8%, ss_cold code 7 |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
 | Stretch: tenfold equalization | at least 10x | 9.57x | 9.02x, missed |
 
@@ -41,33 +41,36 @@ The datasheet, with the electrical characteristics of every corner, the response
 
 The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every binding row is met at the four crossings of the corners (`make crossings`). Under 20 fixed-seed mismatch samples at tt and at ff_cold, one sample at each corner (offset near -43 mV) loses bits, and the nominal chain receives a static offset of +/-30 mV at tt and +/-25 mV at ff_cold, so the 13.0 mV sigma puts 2.1% and 5.5% of dies beyond the margin (`make yield`). No row of the specification holds that share.
 
+The Verilog-A model of the chain (`model/haber_lume.va`, `doc/model.rst`) takes its parameters at each corner from block runs on the same netlists and follows the extracted chain's equalized bandwidth within 4.8% (`model` bench). Its code map shows that 100 Mb/s is received at every corner through channel poles of 1 MHz and above, but not at 0.7 MHz or below, where 50 Mb/s is, and a PRBS15 period through the 5 MHz channel at ff_cold has no error (`make code-map`, `make long-pattern`, `doc/code_map.rst`). The transistor chain through the 0.7 MHz channel at tt confirms the first point with the same 20 errors in 127 bits.
+
 ## Running it
 
-Two commands do all set-up on a fresh machine of the project's kind (they make a Python virtual environment in `build/venv` with numpy, scipy and pytest):
+Two commands do all set-up on a fresh machine of the project's kind (they make a Python virtual environment in `build/venv` with numpy, scipy, matplotlib and pytest, compile the model and draw gm_core):
 
 ```
 make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right, power and eye
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset. Their records are in `doc/crossings.rst` and `doc/yield.rst`.
+Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset. Their records are in `doc/crossings.rst` and `doc/yield.rst`. `make code-map` (with `MAP_BITRATE` and `MAP_CORNERS`) and `make long-pattern` run the model's records, kept in `doc/code_map.rst`.
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: the model row is open because the Verilog-A model is not built yet, and the pending list also names the drawn core's eqp,eqn wiring, which is over its budget, and the parts still to come (the model and its planted fault, and the datasheet). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today: every row of the specification is met, and the pending list names only the drawn core's eqp,eqn wiring, which is over its budget. `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, and `unit` for the drawn core |
-| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS7 error count) and the drivers of the two-step benches |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
+| `model/` | `haber_lume.va`, the Verilog-A model of the chain |
+| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber`, `steps`, `model`, `code_map`) and the datasheet script |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
 | `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
 | `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`), which include `signoff/haber_lume.toml` |
 | `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table, the Cp and offset trade, the drawn gm_core, the crossings and yield records, and notes on design failures |
+| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the crossings, yield and code-map records, and notes on design failures |
 
 ## Benches
 
