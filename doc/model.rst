@@ -147,6 +147,48 @@ only capacitance on eqp,eqn besides Ca is the 13 units' Cout (6 to 8 fF
 each). That model is 15.1% high at ff_cold code 0, past the row's limit, which
 is why Cp is measured in place.
 
+Planted fault
+-------------
+
+``tests/faults/gm_core_half_tail.patch`` draws every unit's tail mirror at one
+bias unit in place of two, in the schematic and the layout. It is a fault of
+``signoff/gm_core.toml``, where unit_gm catches it at every corner (24.3 to
+33.4 uS against at least 40 uS). Because the model takes the unit's gm from
+the unit bench, the fault moves the model with the circuit. We applied the
+patch to a copy of the tree, rebuilt the layout and ran ``signoff sim
+signoff/haber_lume.toml model --corner tt`` there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Design
+     - Half tail
+   * - gm1 (uS)
+     - 47.9
+     - 28.2
+   * - Transistor zero, code 0 (MHz)
+     - 4.88
+     - 2.86
+   * - ro (kohm)
+     - 4555
+     - 168
+   * - Cp, code 0 (fF)
+     - 300
+     - 1004
+   * - post_amp gain
+     - 11.5
+     - 1.0
+   * - bw_error_pct
+     - 2.3
+     - 3.1
+
+The eqp,eqn common mode falls to about 150 mV with half the tail current, so
+the units leave saturation and post_amp loses its gain. The model follows the
+broken chain within 3.1%, so model_agreement alone would not catch this fault.
+unit_gm does, and the fitted code-0 zero of 2.86 MHz is 43% from its nominal
+5.00 MHz, past the 30% of zero_accuracy (that row was not run on the copy).
+
 Records made with the model
 ---------------------------
 
