@@ -13,6 +13,7 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 from matplotlib.collections import LineCollection
+from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import stimulus
 from .bits import BitError, count_errors, prbs7
@@ -453,6 +454,9 @@ def plot_codes(path, table, corners, label, source):
         zero_axis.semilogy(codes, [table[corner, code][0] for code in codes], marker=".", linewidth=1, label=corner)
         ratio_axis.plot(codes, [table[corner, code][1] for code in codes], marker=".", linewidth=1, label=corner)
     ratio_axis.axhline(8, color="0.5", linestyle=":", linewidth=0.8)
+    zero_axis.set_yticks([0.5, 1, 2, 5])
+    zero_axis.yaxis.set_major_formatter(ScalarFormatter())
+    zero_axis.yaxis.set_minor_formatter(NullFormatter())
     zero_axis.set_ylabel("Fitted zero (MHz)")
     ratio_axis.set_ylabel("bw_ratio (x)")
     for axis in (zero_axis, ratio_axis):
