@@ -49,8 +49,8 @@ The kit's PCell would otherwise truncate both to 6.48 um and 13.2 um.
 Results
 -------
 
-From ``signoff run signoff/gm_core.toml`` (SIGNOFF PASS, 15 to 19 s in two runs
-started from a built GDS). The bench figures come from the
+From ``signoff run signoff/gm_core.toml`` (SIGNOFF PASS, 46 s with two cores
+from a built GDS). The bench figures come from the
 extracted layout.
 
 .. list-table::
@@ -70,12 +70,12 @@ extracted layout.
      - 4555
      - 3114
      - 6646
-     - 6011
+     - 6010
    * - Unit output capacitance with its share of sensing and wiring, cout_ff
-     - 6.5
+     - 6.6
      - 7.8
-     - 6.1
-     - 6.1
+     - 6.2
+     - 6.2
    * - eqp,eqn common mode (mV)
      - 374
      - 394
@@ -84,7 +84,7 @@ extracted layout.
 
 DRC finds no error and LVS matches 215 devices and 95 nets once parallel fingers
 are merged and the dummies dropped. The block is 17,556 um2 and Magic puts
-1,436 fF of wiring capacitance in it (``gm_core.wiring_fF``). The planted
+1,426 fF of wiring capacitance in it (``gm_core.wiring_fF``). The planted
 fault ``tests/faults/gm_core_swapped_pair.patch`` contacts every unit pair ABAB
 instead of ABBA, and LVS catches it. The second,
 ``tests/faults/gm_core_half_tail.patch``, draws every unit tail at one bias unit
@@ -118,24 +118,28 @@ unit output.
      - To the units' pair wells
      - To supplies and bias
    * - eqp
-     - 60.7
-     - 27.0
-     - 10.5
-     - 10.1
-     - 13.0
+     - 55.0
+     - 21.8
+     - 11.1
+     - 8.7
+     - 13.4
    * - eqn
-     - 53.3
-     - 17.7
-     - 10.5
-     - 10.7
-     - 14.3
+     - 48.7
+     - 12.1
+     - 11.1
+     - 11.7
+     - 13.7
 
-Both are about twice the 30 fF a side that the Cp budget gives the wiring, and
-the 10.5 fF between eqp and eqn counts twice for a differential signal. Most of
-it lies inside the gm2 units, where each output line runs beside the folding
-lines for about 8 um between the NMOS and PMOS cascodes. The Metal4 tracks add
-little: moving eqp and eqn to Metal5 changed the totals by less than 1 fF.
-``doc/notes/gm_core_eq_coupling.rst`` has the first draw's figures.
+Both are still well above the 30 fF a side that the Cp budget gives the wiring,
+and the 11.1 fF between eqp and eqn counts twice for a differential signal.
+The folding nodes reach the pair on Metal2 from the cascode sources, so the
+Metal3 output lines no longer run beside the folding lines. The inp line sits
+beside outp and the inn line beside outn, so each input line runs beside its
+own side's output. Most of what is left is fixed by the drawing of the devices.
+The gate bars of the twelve gm2 pairs and the cascode drain strips of the 13
+units hold about 31 fF on eqp and 26 fF on eqn. The Metal4 tracks add little,
+because moving eqp and eqn to Metal5 changed the totals by less than 1 fF.
+``doc/notes/gm_core_eq_coupling.rst`` has the figures of every draw.
 
 In the chain
 ------------

@@ -145,7 +145,7 @@ UNIT_WIDTH = 9.0
 STACK_X = 1.75                  # left edge of the stacked devices
 SINK_FINGERS = [1.085, 1.085, 1.085, 1.085, 1.08, 1.08]   # 6.5 um in six fingers on the 5 nm grid
 LINE = {"fp": 3.0, "lp": 3.0, "outp": 3.68, "fn": 4.4, "ln": 4.4, "outn": 5.08,
-        "cs": 6.5, "inp": 5.75, "inn": 2.4}
+        "cs": 6.5, "inp": 3.15, "inn": 5.75}
 BAR_X = 2.4                     # via stacks of the bias gates
 PAIR_X = 2.5
 CASCODE_X = (2.85, 4.25)
@@ -247,19 +247,23 @@ def unit(cell, x, nets=None):
         strip_to(cell, device["right"], device["mid"], line["f" + name[-1]])
     for device, node in ((cnp, "fp"), (cnn, "fn")):
         strip_to(cell, device["left"], device["mid"], line[node])
-    wire(cell, 3, line["fp"], sc[0]["mid"], line["fp"], Y_PAIR + 1.5)
-    wire(cell, 3, line["fn"], sc[1]["mid"], line["fn"], Y_PAIR + 2.5)
+    wire(cell, 3, line["fp"], sc[0]["mid"], line["fp"], cnp["mid"])
+    wire(cell, 3, line["fn"], sc[1]["mid"], line["fn"], cnn["mid"])
 
     # PAIR WIRING
-    for index, (node, y) in enumerate((("fp", 1.5), ("cs", 0.5), ("fn", 2.5), ("cs", 0.5), ("fp", 1.5))):
+    # fp and fn go on from the cascode sources to the pair on Metal2, so no
+    # folding line runs beside the Metal3 outputs. cs crosses the pair at its top.
+    for index, (node, y) in enumerate((("fp", 1.5), ("cs", 2.5), ("fn", 0.5), ("cs", 2.5), ("fp", 1.5))):
         via(cell, 1, strips[index], Y_PAIR + y)
     wire(cell, 2, strips[0], Y_PAIR + 1.5, strips[4], Y_PAIR + 1.5, width=0.29)
-    wire(cell, 2, strips[2] - 0.25, Y_PAIR + 2.5, line["fn"] + 0.25, Y_PAIR + 2.5, width=0.29)
-    via(cell, 2, line["fp"], Y_PAIR + 1.5)
-    via(cell, 2, line["fn"], Y_PAIR + 2.5)
-    wire(cell, 2, strips[1], Y_PAIR + 0.5, x + 7.3, Y_PAIR + 0.5, width=0.29)
+    riser_x = strips[0] - 0.1      # clears the inp jump on Metal2
+    wire(cell, 2, riser_x, cnp["mid"], cnp["left"], cnp["mid"], width=0.5)
+    wire(cell, 2, riser_x, cnp["mid"], riser_x, Y_PAIR + 1.5, width=0.29)
+    wire(cell, 2, line["fn"], cnn["mid"], line["fn"], Y_PAIR + 0.5, width=0.29)
+    wire(cell, 2, strips[1], Y_PAIR + 2.5, x + 7.3, Y_PAIR + 2.5, width=0.29)
+    wire(cell, 2, x + 7.3, Y_PAIR + 0.5, x + 7.3, Y_PAIR + 2.5, width=0.29)
     via(cell, 1, x + 7.3, Y_PAIR + 0.5)
-    via(cell, 2, line["cs"], Y_PAIR + 0.5)
+    via(cell, 2, line["cs"], Y_PAIR + 2.5)
 
     # OUTPUTS
     for lower, upper, node, side in ((cnp, cpp, "outp", "right"), (cnn, cpn, "outn", "right")):
@@ -277,7 +281,7 @@ def unit(cell, x, nets=None):
         ends = [device["mid"] for node, device in loads if node == name]
         wire(cell, 3, line[name], (cpp if name == "lp" else cpn)["mid"], line[name], max(ends))
     tails = [device["mid"] for node, device in loads if node == "cs"]
-    wire(cell, 3, line["cs"], Y_PAIR + 0.5, line["cs"], max(tails))
+    wire(cell, 3, line["cs"], Y_PAIR + 2.5, line["cs"], max(tails))
 
     # GATES TO THE TRACKS
     for y in (vcm_y, vbnf_y, vcn_y, vcp_y, vbp_y):
