@@ -6,7 +6,7 @@ The code map and the long-pattern run use the Verilog-A model of the chain
 block runs on the extracted gm_core and the other blocks as schematics. The
 model follows the transistor chain's bandwidth to within 4.8% at codes 0 and 7
 at every corner. These runs are too long for CI. The figures below come from
-commit 71650c1.
+commit e09f08a, except where a paragraph names another.
 
 Code map
 --------
@@ -70,8 +70,9 @@ At 100 Mb/s the codes that are open at all four corners are:
   signoff/haber_lume.toml ber_slow --corner tt`` runs ``ber`` through the
   0.7 MHz channel with the code whose fitted zero lies nearest (code 7). It
   counted 20 errors in the 127 bits and a -19.7 mV eye at op,on (extracted
-  core, 379 s of ngspice analysis time). The model counts the same 20 errors
-  with a -19.3 mV eye.
+  core, 379 s of ngspice analysis time, on the tree of commit 71650c1 before
+  the third wiring attempt changed the drawn core). The model counts the same
+  20 errors with a -19.3 mV eye.
 - The code nearest the channel pole is not always the best one. At 5 MHz the
   nearest code is 0 at every corner, but at ff_cold, where the code-0 zero
   lies at 6.2 MHz, code 1 opens the eye to 65.6 mV against 46.7 mV. A training
@@ -90,13 +91,13 @@ tt:
     pole MHz       code 0      code 1      code 2      code 3      code 4      code 5      code 6      code 7
          0.5    -7.5 (19)    -4.0 (5)    -2.9 (4)    -3.1 (6)    -5.5 (9)   -9.7 (14)  -13.7 (17)  -17.0 (19)
          0.7    -8.8 (15)    -3.0 (2)    -0.5 (1)    -1.0 (4)    -6.0 (7)   -8.5 (12)  -13.4 (16)  -19.3 (20)
-           1    -7.5 (10)         1.6         5.6         3.5   -10.7 (6)  -18.6 (10)  -21.2 (13)  -22.9 (18)
-         1.4     -3.5 (4)        10.3        16.2        12.1    -2.2 (2)  -21.0 (14)  -33.4 (17)  -42.5 (15)
-           2          5.3        25.6        31.7        24.4        12.2    -4.6 (1)  -32.8 (13)  -48.6 (15)
-         2.8         18.9        45.7        39.0        28.9        16.6         4.3    -6.1 (4)   -18.7 (8)
-           4         43.8        56.2        47.3        34.8        19.9     6.1 (1)   -12.0 (1)   -29.7 (2)
-           5         63.8        61.6        53.3        39.8        26.4     9.8 (1)    -5.1 (1)   -20.1 (1)
-           6         69.9        65.5        54.4        45.8        30.8    18.3 (1)     2.1 (1)   -12.4 (1)
+           1    -7.4 (10)         1.6         5.6         3.5   -10.7 (6)  -18.5 (10)  -21.2 (13)  -22.9 (18)
+         1.4     -3.5 (4)        10.3        16.2        12.1    -2.2 (2)  -20.9 (14)  -33.4 (17)  -42.5 (15)
+           2          5.3        25.6        31.7        24.5        12.2    -4.5 (1)  -32.8 (13)  -48.6 (15)
+         2.8         18.9        45.7        39.1        28.9        16.6         4.3    -6.1 (4)   -18.7 (8)
+           4         43.8        56.3        47.3        34.8        19.9     6.1 (1)   -12.0 (1)   -29.7 (2)
+           5         63.8        61.6        53.3        39.8        26.4     9.8 (1)    -5.1 (1)   -20.0 (1)
+           6         69.9        65.6        54.4        45.9        30.9    18.3 (1)     2.1 (1)   -12.4 (1)
 
 ss_hot:
 
@@ -106,13 +107,13 @@ ss_hot:
     pole MHz       code 0      code 1      code 2      code 3      code 4      code 5      code 6      code 7
          0.5    -5.9 (12)    -2.9 (4)    -2.6 (5)    -5.2 (9)   -9.7 (15)  -14.6 (18)  -18.3 (20)  -21.9 (22)
          0.7     -6.2 (8)    -1.0 (1)    -0.5 (2)    -6.3 (7)  -11.7 (14)  -15.9 (18)  -21.4 (21)  -26.3 (21)
-           1     -3.9 (3)         4.5         4.6   -10.7 (6)  -20.0 (13)  -27.0 (16)  -27.1 (18)  -35.6 (22)
+           1     -3.9 (3)         4.5         4.7   -10.7 (6)  -20.0 (13)  -27.0 (16)  -27.1 (18)  -35.6 (22)
          1.4          2.0        14.0        13.5    -2.7 (1)  -21.7 (14)  -37.7 (16)  -38.2 (17)  -45.0 (18)
-           2         12.3        31.5        25.4        11.0   -10.9 (3)  -41.9 (14)  -42.4 (16)  -63.5 (22)
-         2.8         28.8        41.0        30.1        15.3     1.0 (1)   -11.3 (5)   -32.5 (9)  -49.6 (13)
-           4         55.1        49.7        36.4        18.5     0.8 (1)   -20.9 (2)   -40.9 (5)   -54.0 (8)
-           5         62.0        55.1        40.8        24.6     5.0 (1)   -12.3 (1)   -34.0 (2)   -55.6 (5)
-           6         67.7        56.9        45.5        28.9    12.9 (1)    -5.9 (1)   -22.1 (1)   -38.9 (2)
+           2         12.3        31.5        25.4        11.0   -10.8 (3)  -41.9 (14)  -42.4 (16)  -63.5 (22)
+         2.8         28.8        41.0        30.1        15.4     1.0 (1)   -11.3 (5)   -32.5 (9)  -49.6 (13)
+           4         55.2        49.7        36.4        18.5     0.8 (1)   -20.9 (2)   -40.9 (5)   -54.0 (8)
+           5         62.1        55.1        40.8        24.7     5.0 (1)   -12.3 (1)   -34.0 (2)   -55.6 (5)
+           6         67.7        56.9        45.5        28.9    12.9 (1)    -5.8 (1)   -22.1 (1)   -38.9 (2)
 
 ss_cold:
 
@@ -122,10 +123,10 @@ ss_cold:
     pole MHz       code 0      code 1      code 2      code 3      code 4      code 5      code 6      code 7
          0.5    -6.7 (13)    -3.5 (5)    -3.2 (6)    -5.9 (9)  -10.5 (15)  -15.8 (17)  -19.8 (20)  -23.7 (22)
          0.7    -7.2 (10)    -1.6 (2)    -0.8 (3)    -6.4 (7)  -11.3 (14)  -17.2 (17)  -22.9 (20)  -28.3 (21)
-           1     -4.8 (3)         4.3         4.8   -11.2 (6)  -18.5 (12)  -28.3 (16)  -28.8 (18)  -37.9 (22)
-         1.4      1.4 (1)        14.5        14.6    -2.6 (2)  -25.0 (14)  -40.3 (16)  -40.2 (17)  -47.7 (18)
-           2         12.5        33.2        27.7        12.2   -11.1 (2)  -44.4 (15)  -44.9 (16)  -67.3 (21)
-         2.8         30.2        44.9        33.2        17.5         2.2   -11.3 (5)   -33.9 (9)  -52.5 (13)
+           1     -4.8 (3)         4.3         4.9   -11.2 (6)  -18.5 (12)  -28.3 (16)  -28.8 (18)  -37.9 (22)
+         1.4      1.4 (1)        14.6        14.7    -2.5 (2)  -25.0 (14)  -40.3 (16)  -40.2 (17)  -47.7 (18)
+           2         12.5        33.3        27.8        12.3   -11.1 (2)  -44.4 (15)  -44.8 (16)  -67.3 (21)
+         2.8         30.2        45.0        33.3        17.5         2.2   -11.3 (5)   -33.9 (9)  -52.5 (13)
            4         60.1        54.6        40.2        21.0     2.1 (1)   -21.1 (2)   -42.5 (4)   -56.8 (8)
            5         68.0        60.6        45.2        27.8     6.7 (1)   -12.0 (1)   -35.0 (2)   -58.3 (5)
            6         74.2        62.6        50.2        32.5    15.2 (1)    -5.0 (1)   -22.5 (1)   -40.3 (2)
@@ -137,11 +138,11 @@ ff_cold:
     model zeros (MHz): 6.177 3.285 2.237 1.696 1.366 1.143 0.983 0.862
     pole MHz       code 0      code 1      code 2      code 3      code 4      code 5      code 6      code 7
          0.5    -9.5 (32)   -5.6 (11)    -3.8 (5)    -3.0 (5)    -3.4 (6)    -4.9 (9)   -8.9 (12)  -12.5 (15)
-         0.7   -10.8 (22)    -5.2 (5)    -2.2 (2)    -0.7 (1)    -1.0 (4)    -4.1 (6)    -5.7 (8)  -10.3 (14)
+         0.7   -10.8 (22)    -5.2 (5)    -2.2 (2)    -0.7 (1)    -1.0 (4)    -4.1 (6)    -5.7 (8)  -10.3 (13)
            1   -10.8 (14)    -2.3 (2)         3.2         5.5         4.1    -5.0 (8)  -10.2 (11)  -23.0 (12)
          1.4     -8.4 (9)         5.0        12.8        16.4        13.3         3.4    -9.7 (9)  -25.0 (14)
            2     -2.8 (3)        17.6        30.0        31.5        25.8        16.9     3.9 (1)   -11.4 (3)
-         2.8          8.2        37.8        44.9        38.8        30.6        20.9        10.8     1.8 (1)
+         2.8          8.2        37.8        44.9        38.8        30.6        21.0        10.8     1.8 (1)
            4         28.2        59.3        54.8        47.0        36.9        25.2    13.7 (1)     1.5 (1)
            5         46.7        65.6        60.5        52.8        42.0        31.9    18.7 (1)     6.1 (1)
            6         65.6        71.0        63.2        54.5        48.1        36.1        25.2    14.4 (1)
@@ -159,14 +160,14 @@ tt:
 
     model zeros (MHz): 4.798 2.552 1.738 1.318 1.062 0.889 0.764 0.670
     pole MHz       code 0      code 1      code 2      code 3      code 4      code 5      code 6      code 7
-         0.5   -15.0 (25)   -8.0 (10)    -2.3 (2)         1.8         4.6         6.4         7.2         6.2
+         0.5   -15.0 (25)   -7.9 (10)    -2.3 (2)         1.8         4.6         6.4         7.2         6.2
          0.7   -14.8 (19)    -4.1 (4)         4.6        10.5        14.6        17.4        18.9        16.2
-           1   -12.8 (11)         4.1        16.6        25.7        32.5        33.3        30.3        26.4
+           1   -12.8 (11)         4.1        16.6        25.7        32.5        33.3        30.3        26.5
          1.4     -7.8 (5)        17.2        35.8        47.4        44.9        41.0        36.4        31.1
            2          5.4        41.3        60.1        58.5        54.6        49.5        44.0        37.5
          2.8         25.5        69.1        70.4        66.8        61.6        56.4        51.9        45.8
-           4         56.8        84.2        86.7        81.2        71.7        61.6        52.4        44.5
-           5         78.8        84.3        88.1        92.6        87.7        74.7        62.2        51.1
+           4         56.8        84.2        86.7        81.2        71.7        61.7        52.4        44.5
+           5         78.8        84.3        88.1        92.6        87.8        74.7        62.2        51.1
            6         81.3        83.5        86.2        89.6        94.2        91.3        79.9        66.3
 
 ff_cold:
@@ -176,12 +177,12 @@ ff_cold:
     model zeros (MHz): 6.177 3.285 2.237 1.696 1.366 1.143 0.983 0.862
     pole MHz       code 0      code 1      code 2      code 3      code 4      code 5      code 6      code 7
          0.5   -17.6 (31)  -11.1 (15)    -6.0 (6)    -2.1 (2)     1.2 (1)         3.6         5.3         6.5
-         0.7   -18.5 (25)    -9.1 (9)    -1.3 (2)         5.1         9.8        13.3        15.9        17.8
+         0.7   -18.5 (25)    -9.1 (9)    -1.3 (2)         5.1         9.8        13.3        15.9        17.9
            1   -18.2 (16)    -4.0 (4)         8.4        17.6        24.9        30.6        34.6        33.1
-         1.4   -15.4 (10)         6.5        23.7        37.7        48.1        46.8        44.0        40.6
+         1.4   -15.4 (10)         6.5        23.7        37.7        48.2        46.8        44.0        40.6
            2     -5.9 (2)        25.7        51.5        61.2        60.0        57.1        53.3        49.1
          2.8         11.3        54.7        71.7        71.5        68.6        64.6        60.3        56.3
-           4         37.3        82.0        87.7        88.5        83.5        76.2        68.2        60.4
+           4         37.3        82.0        87.7        88.6        83.6        76.2        68.2        60.4
            5         58.2        84.8        87.6        90.8        94.4        91.6        83.1        72.7
            6         77.5        84.6        86.5        88.7        91.5        94.9        96.6        91.6
 
@@ -205,7 +206,7 @@ about 4.5 minutes.
    * - 5 MHz
      - 0
      - 0 of 32767
-     - 44.8 mV
+     - 44.9 mV
      - 0.889 UI
    * - 0.7 MHz
      - 7
@@ -214,6 +215,6 @@ about 4.5 minutes.
      - 0
 
 Through the 5 MHz channel the long pattern's runs of up to 15 equal bits cost
-little. The eye is 44.8 mV against 46.7 mV for PRBS7 with the same code in
+little. The eye is 44.9 mV against 46.7 mV for PRBS7 with the same code in
 the code map, and no bit is lost. The 0.7 MHz channel fails at 100 Mb/s as
 in the code map.
