@@ -160,7 +160,8 @@ The Source column gives the netlist that made each figure:
 - extracted core with schematic input ranges or reference: the operating
   points come from the chain with the extracted core, and the headroom bench's
   input ranges or the start-up bench's reference from schematic subcircuits
-- model: the Verilog-A model of the chain
+- model against the extracted core: the Verilog-A model, with parameters from
+  block runs on the extracted core, against the transistor chain
 
 signoff's own summary calls every row "met on the schematic", because the
 configuration is of kind models and not every block is drawn. The Source
@@ -177,13 +178,13 @@ Equalizer response
 .. figure:: datasheet_response.png
 
    Response from the channel's source to op,on at tt for every code, with the
-   channel pole at the code's fitted zero (CI signoff run on commit ca0a00e,
+   channel pole at the code's fitted zero (CI signoff run on commit 2563590,
    extracted core).
 
 .. figure:: datasheet_codes.png
 
    Fitted zero and bandwidth ratio against code at every corner (CI signoff
-   run on commit ca0a00e, extracted core).
+   run on commit 2563590, extracted core).
 
 In this run code 0 has the narrowest ratio, 9.02x at ff_cold, where cap_cmim
 is at its best case and the device capacitance at eqp,eqn is not. The zero
@@ -197,7 +198,7 @@ Receive eye
 
    Eyes at op,on and at dout over the counted PRBS7 period at 100 Mb/s, at tt
    and at ff_cold, the corner with the smallest op,on eye (CI signoff run on
-   commit ca0a00e, extracted core).
+   commit 2563590, extracted core).
 
 The counted period is the second PRBS7 period, which starts 127 bit times
 after the first bit. The eye height in each title is the ``ber`` bench's
@@ -259,9 +260,8 @@ the code), post_amp (gain and one pole) and a slicer with a continuous tanh
 limiter. The ``model`` bench sets its parameters at each corner from block
 runs on the extracted core and holds its equalized bandwidth to the
 transistor chain's, which the model_agreement row in the table above limits
-to 15%. The model reads 0.1 to 0.5% from the chain at code 0 and 1.7 to 4.8%
-high at code 7 (``signoff sim signoff/haber_lume.toml model`` at the four
-corners). The equations, the source of every parameter and the agreement at
+to 15%. The model reads 0.1 to 0.6% from the chain at code 0 and 1.7 to 4.8%
+high at code 7 at the four corners, in the run of the table above. The equations, the source of every parameter and the agreement at
 every corner are in *Verilog-A model of the chain*.
 
 Code selection
@@ -282,7 +282,7 @@ channels carry:
   with code 0 (46.7 mV), the code nearest the pole. Code selection should be
   made by the eye.
 - A PRBS15 period through the 5 MHz channel at ff_cold is received with no
-  error and a 44.8 mV eye at op,on (model).
+  error and a 44.9 mV eye at op,on (model).
 
 Regenerating the figures
 ------------------------
@@ -293,7 +293,7 @@ output folder of a signoff run::
     make datasheet                                   # RUN=build/signoff/haber_lume
     make datasheet RUN=path/to/run LABEL="name of the run"
 
-The figures in this document come from the CI signoff run on commit ca0a00e
+The figures in this document come from the CI signoff run on commit 2563590
 on a clean clone. The script fails on a missing run folder, raw file or
 figure, and on any log line that it cannot read, rather than leave a plot or a
 row out.

@@ -70,7 +70,7 @@ and the reason stands in ``signoff/pending``.
        ``cp_ff_code7`` beside ``bw_error_pct`` (row model_agreement). It also
        reruns the model with the units' Cout alone
        (``cout_only_error_pct_code0``), which reads 15.1% at ff_cold code 0
-       against 0.5% with the measured Cp (*Verilog-A model of the chain*). Done.
+       against 0.6% with the measured Cp (*Verilog-A model of the chain*). Done.
    * - 6
      - Start-up timed against its own final value passes a bias stuck at zero.
      - serious

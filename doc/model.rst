@@ -67,9 +67,9 @@ At each corner the bench fits the transistor chain's zero at codes 0 and 7,
 puts the channel pole there and measures the chain's equalized bandwidth
 (as ``eq_ac`` does), then runs the model through the same channel. It prints
 ``bw_error_pct``, the larger magnitude of the two codes, which the
-model_agreement row holds to 15%. The figures below come from ``signoff sim
-signoff/haber_lume.toml model --corner tt,ss_hot,ss_cold,ff_cold`` (extracted
-gm_core, the other blocks as schematics).
+model_agreement row holds to 15%. The figures below come from the ``model`` bench of the CI
+``signoff run signoff/haber_lume.toml`` on commit 2563590 on a clean clone
+(extracted gm_core, the other blocks as schematics).
 
 .. list-table::
    :header-rows: 1
@@ -83,63 +83,63 @@ gm_core, the other blocks as schematics).
      - Error with Cout only (%)
    * - tt
      - 0
-     - 46.69
-     - 46.79
-     - 0.20
-     - 300
+     - 46.71
+     - 46.85
+     - 0.30
+     - 298
      - 11.0
    * - tt
      - 7
      - 7.21
-     - 7.37
-     - 2.30
-     - 364
+     - 7.38
+     - 2.31
+     - 362
      - 4.5
    * - ss_hot
      - 0
-     - 38.70
-     - 38.75
-     - 0.13
-     - 253
+     - 38.72
+     - 38.79
+     - 0.20
+     - 251
      - 7.2
    * - ss_hot
      - 7
      - 5.71
      - 5.90
      - 3.41
-     - 316
+     - 315
      - 5.0
    * - ss_cold
      - 0
-     - 39.27
-     - 39.19
-     - 0.20
-     - 235
+     - 39.28
+     - 39.23
+     - 0.13
+     - 233
      - 6.9
    * - ss_cold
      - 7
      - 5.62
      - 5.89
      - 4.80
-     - 297
+     - 296
      - 6.4
    * - ff_cold
      - 0
-     - 56.77
-     - 57.05
-     - 0.50
-     - 349
+     - 56.78
+     - 57.10
+     - 0.57
+     - 348
      - 15.1
    * - ff_cold
      - 7
      - 9.19
      - 9.34
      - 1.67
-     - 413
+     - 412
      - 4.5
 
 The worst error is 4.8%, at ss_cold code 7. The model reads 1.7 to 4.8% high at
-code 7 at every corner and within 0.5% at code 0. We have not traced the code-7
+code 7 at every corner and within 0.6% at code 0. We have not traced the code-7
 offset. It is larger at the slow corners.
 
 The last column reruns the model with ``cp`` and ``cp_step`` at zero, so the
@@ -155,8 +155,10 @@ bias unit in place of two, in the schematic and the layout. It is a fault of
 ``signoff/gm_core.toml``, where unit_gm catches it at every corner (24.3 to
 33.4 uS against at least 40 uS). Because the model takes the unit's gm from
 the unit bench, the fault moves the model with the circuit. We applied the
-patch to a copy of the tree, rebuilt the layout and ran ``signoff sim
-signoff/haber_lume.toml model --corner tt`` there:
+patch to a copy of the tree of commit caa9340, before the third wiring
+attempt redrew the core, rebuilt the layout and ran ``signoff sim
+signoff/haber_lume.toml model --corner tt`` there. The design column is the
+same command on the unpatched tree.
 
 .. list-table::
    :header-rows: 1

@@ -31,11 +31,11 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 2.9 us | 3.63 us, ss_cold |
 | Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
 | Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
-| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.2%, 2.3% | 4.8%, ss_cold code 7 |
+| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.3%, 2.3% | 4.8%, ss_cold code 7 |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
 | Stretch: tenfold equalization | at least 10x | 9.57x | 9.02x, missed |
 
-The eye at the slicer input (op,on) over the counted period is 64 mV high and 0.98 UI wide at tt, and 47 mV and 0.92 UI at ff_cold; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's, which is why the code-0 ratio rose from 9.33x to 9.57x at tt (`doc/trade.rst`). The longest bench is the `ber` transient, 444 to 507 s of ngspice analysis time a corner on one thread (about 400 s before the core was drawn), and the whole `.ci/run` took 13 minutes on 8 cores.
+The eye at the slicer input (op,on) over the counted period is 64 mV high and 0.98 UI wide at tt, and 47 mV and 0.92 UI at ff_cold; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's, which is why the code-0 ratio rose from 9.33x to 9.57x at tt (`doc/trade.rst`). The longest bench is the `ber` transient, 416 to 457 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 12 minutes on 8 cores.
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
