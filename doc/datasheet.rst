@@ -5,11 +5,11 @@ haber-lume equalizes the differential output of a visible-light receiver's TIA
 and slices it into CMOS bits at 100 Mb/s. The LED limits the TIA output to a
 single pole between 0.7 and 5 MHz. A Gm-C lead cancels that pole with a zero
 set by a 3-bit code and places its own pole at least eight times higher. A
-post-amplifier restores part of the lead's DC gain of 1/12, and a clockless
+post-amplifier restores part of the Gm-C lead's DC gain of 1/12, and a clockless
 slicer drives dout to the rails. The block is built in IHP SG13G2 on sg13_lv
 MOS, rppd and cap_cmim, and every block is transistor level.
 
-The lead's transfer function is
+The Gm-C lead's transfer function is
 
     H(s) = (gm1 + s Ca) / (gm2 + s (Ca + Cp))
 

@@ -17,7 +17,7 @@ Each side of the chain is one half of a differential circuit:
 - post_amp has gain A and one pole.
 - The slicer is vdd/2 (1 + tanh((op - on)/range)) followed by one pole.
 
-The lead then reads
+The Gm-C lead then reads
 
    eqp,eqn / ap,an = (gm1 + s Ca) / (12 gm_unit + 13/ro + s (Ca + 13 Cout + cp))
 

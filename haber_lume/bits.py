@@ -7,17 +7,28 @@ class BitError(ValueError):
     """The waveform cannot be read as a bit stream."""
 
 
-def prbs7(length=127, seed=0x7F):
-    """PRBS7 from x^7 + x^6 + 1, first bit first."""
-    if not 0 < seed < 128:
-        raise ValueError("seed must be a non-zero 7-bit value")
+def lfsr(order, length, seed):
+    """Fibonacci LFSR of x^order + x^(order-1) + 1, first bit first."""
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"seed must be a non-zero {order}-bit value")
     state = seed
     bits = []
     for _ in range(length):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | bit) & mask
         bits.append(bit)
     return np.array(bits, dtype=int)
+
+
+def prbs7(length=127, seed=0x7F):
+    """PRBS7 from x^7 + x^6 + 1."""
+    return lfsr(7, length, seed)
+
+
+def prbs15(length=32767, seed=0x7FFF):
+    """PRBS15 from x^15 + x^14 + 1."""
+    return lfsr(15, length, seed)
 
 
 def pwl_points(bits, bit_time, edge, low, high, start=0.0):
@@ -32,19 +43,6 @@ def pwl_points(bits, bit_time, edge, low, high, start=0.0):
         points.append((border - edge / 2, before))
         points.append((border + edge / 2, after))
     return points
-
-
-def prbs15(length=32767, seed=0x7FFF):
-    """PRBS15 from x^15 + x^14 + 1, first bit first."""
-    if not 0 < seed < 1 << 15:
-        raise ValueError("seed must be a non-zero 15-bit value")
-    state = seed
-    bits = []
-    for _ in range(length):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        bits.append(bit)
-    return np.array(bits, dtype=int)
 
 
 @dataclass

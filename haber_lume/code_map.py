@@ -3,7 +3,6 @@ import os
 import sys
 from dataclasses import asdict
 
-
 from . import stimulus
 from .bits import BitError, count_errors, prbs7, prbs15
 from .measure import MeasureError
@@ -39,8 +38,11 @@ def receive(setup, params, code, fchan, name, bitrate, pattern=None):
         work.mkdir(exist_ok=True)
         stimulus.write_pattern(work / "pattern.inc", bits, f"PRBS15 with {first} bits ahead of one period",
                                "python3 -m haber_lume.code_map")
+        deck = (ROOT / TEMPLATE).read_text()
+        if ".include prbs7.inc" not in deck:
+            raise SpiceError(f"{TEMPLATE} no longer includes prbs7.inc, so the pattern cannot be swapped")
         template = work / "deck.sp"
-        template.write_text((ROOT / TEMPLATE).read_text().replace(".include prbs7.inc", ".include pattern.inc"))
+        template.write_text(deck.replace(".include prbs7.inc", ".include pattern.inc"))
         values["bits"] = len(bits)
     folder = setup.run(name, template, values, osdi=[OSDI])
     plot = read_raw(folder / "model_ber.raw")[0]

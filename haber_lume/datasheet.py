@@ -71,7 +71,7 @@ PARAMETERS = {
     "stability": ("Phase margin", "every feedback loop"),
     "bias_startup": ("Bias settling after a supply ramp", "1 us and 100 us ramps"),
     "model_agreement": ("Model against the extracted bandwidth", "codes 0 and 7"),
-    "lead_step": ("Overshoot of the lead step", "through the channel, codes 0 and 7"),
+    "lead_step": ("Overshoot of the Gm-C lead step", "through the channel, codes 0 and 7"),
     "cm_step": ("Overshoot of the eqp,eqn common mode", "current step, codes 0 and 7"),
 }
 

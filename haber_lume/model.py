@@ -1,7 +1,6 @@
 import re
 import sys
 from dataclasses import asdict, dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
