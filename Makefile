@@ -6,6 +6,9 @@ BIN := $(VENV)/bin
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes fixed-name modules in the temp folder, so two
+# KLayout runs at once (parallel fault builds) break each other. Each run gets its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 .PHONY: setup test model layout layout-png chain stimulus follower-sweep crossings yield code-map long-pattern datasheet clean
 
@@ -34,11 +37,11 @@ build/model/haber_lume.osdi: model/haber_lume.va
 
 # gm_core drawn from the kit's PCells; the GDS is never committed
 layout:
-	$(KLAYOUT) -r layout/gm_core.py
+	@$(call KLAYOUT_RUN,layout/gm_core.py)
 
 # doc/gm_core_layout.png
 layout-png: layout
-	$(KLAYOUT) -r layout/render_png.py
+	@$(call KLAYOUT_RUN,layout/render_png.py)
 
 # README main job: the whole chain at tt, bits, power and eye
 chain: setup layout
