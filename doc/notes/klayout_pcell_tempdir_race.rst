@@ -13,8 +13,9 @@ name in the temp folder, imports it and deletes it. When two KLayout runs load
 the library at once, one can delete the file that the other is about to
 import. The run before had only one gm_core fault, so it never showed.
 
-Four copies of the tree drawing the core at once, three rounds, failed once in
-12 runs. With the fix, four copies over five rounds did not fail in 20 runs.
+Copies of the tree drawing the core at once, four at a time, failed once in
+16 runs (four rounds, without the fix). With the fix, three copies in one
+round and four copies in five more rounds did not fail in 23 runs.
 
 Fix: the Makefile gives every KLayout run its own ``TMPDIR`` (``KLAYOUT_RUN``),
 made with ``mktemp -d`` and removed afterwards. Python's temp folder follows
