@@ -79,10 +79,11 @@ follower-sweep: setup layout
 CORES ?= 4
 SIGNOFF_SIM = PATH=$(CURDIR)/$(BIN):$$PATH signoff sim
 
-CROSSINGS ?= ss_cold,ff_hot,ss_hot_fast_rc,ff_cold_slow_rc
+# ss_cold and ff_hot are sign-off corners; these are the crossings that are not
+CROSSINGS ?= ss_hot_fast_rc,ff_cold_slow_rc
 CROSSING_BENCHES ?= eq_ac headroom loops startup slicer
-# ber at the crossing with the lowest code-0 bandwidth
-BER_CROSSING ?= ff_hot
+# ber prints the eye, the noise and q_factor
+BER_CROSSING ?= ss_hot_fast_rc,ff_cold_slow_rc
 
 crossings: setup layout
 	@mkdir -p build/crossings; status=0; \

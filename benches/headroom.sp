@@ -2,6 +2,8 @@ haber-lume input common-mode headroom of the Gm units and the slicer preamp
 * The chain gives the operating common modes. Separate fixtures sweep the
 * input common mode of one gm_unit and of the slicer; an edge of the input
 * range is where the small-signal gain has fallen 10% below its peak.
+* haber_lume.headroom runs this deck and reviews Vds above Vdsat of every
+* device of the chain at its operating point.
 
 .param vdiff=2m cmsweep=0.6
 
@@ -67,6 +69,9 @@ echo "cm_op_mv = $&show_o"
 set cma = $&cm_a
 set cmeq = $&cm_eq
 set cmo = $&cm_o
+
+* DEVICE REVIEW
+* haber_lume.headroom writes a line a device here, before the sweep replaces the operating point.
 
 dc Vcm 0 $&v(vdd) 0.002
 let sweep = v(cm)

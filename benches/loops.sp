@@ -42,8 +42,8 @@ Xweqp eqp vss cparasitic c=5f
 Xweqn eqn vss cparasitic c=5f
 Xwcm vcmi vss cparasitic c=10f
 Xwbp vbp vss cparasitic c=10f
-Xampref ib_amp ref cas vdd vss post_amp_ref
-Xampcore eqp eqn op on ctli cas ib_amp vdd vss post_amp_core
+Xampref ib_amp ref cas tail vdd vss post_amp_ref
+Xampcore eqp eqn op on ctli cas tail ib_amp vdd vss post_amp_core
 Xampcmfb op on ref ctlo ib_amp vdd vss post_amp_cmfb
 Xslicer op on dout ib_slc vdd vss slicer
 Xload sink dout vdd vss sg13g2_buf_1

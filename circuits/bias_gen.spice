@@ -31,6 +31,9 @@ Xnf vbnf vbnf vss vss sg13_lv_nmos w=4u l=6u ng=4
 Xpcn vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 Xncn vcn vcn vcx vss sg13_lv_nmos w=2u l=0.3u ng=1  ; cascode replica
 Xrcx vcx vss vss rppd w=0.5u l=138u b=0             ; about 0.21 V
+* At the hot corners Xncp leaves saturation by about 50 mV. That is kept: its
+* current only sets vcp, and the current it loses lifts vcp, which gives the
+* unit loads and Xsf their Vsd. A wider Xpcp would take that from them at ss_cold.
 Xncp vcp vbn snc vss sg13_lv_nmos w=5u l=3u ng=1
 Xnbp snc vbn vss vss sg13_lv_nmos w=5u l=10u ng=1
 Xpcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
@@ -46,12 +49,14 @@ Xpr vref vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 Xnr vref vref vss vss sg13_lv_nmos w=1.75u l=2u ng=1
 
 * EXPORTED CURRENTS
+* The cascodes run at a third of the replica's density or less, so each sits
+* lower on its gate and leaves its mirror 50 mV above Vdsat at every corner.
 Xsf sfc vbp vdd vdd sg13_lv_pmos w=26.1u l=2u ng=6     ; 20 uA out
-Xsfc ib_sf vcp sfc vdd sg13_lv_pmos w=8u l=0.5u ng=2
+Xsfc ib_sf vcp sfc vdd sg13_lv_pmos w=24u l=0.5u ng=6
 Xamp ampc vbnf vss vss sg13_lv_nmos w=13.24u l=6u ng=10 ; 10 uA in
-Xampc ib_amp vcn ampc vss sg13_lv_nmos w=4u l=0.5u ng=1
+Xampc ib_amp vcn ampc vss sg13_lv_nmos w=16u l=0.5u ng=4
 Xslc slcc vbnf vss vss sg13_lv_nmos w=13.24u l=6u ng=10 ; 10 uA in
-Xslcc ib_slc vcn slcc vss sg13_lv_nmos w=4u l=0.5u ng=1
+Xslcc ib_slc vcn slcc vss sg13_lv_nmos w=16u l=0.5u ng=4
 .ends bias_core
 
 .subckt bias_start vbg vbn vdd vss
@@ -60,7 +65,7 @@ Xslcc ib_slc vcn slcc vss sg13_lv_nmos w=4u l=0.5u ng=1
 * The pull-up is kept weak because it draws its current for as long as the
 * supply is on.
 Xpu kick vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
-Xpd kick vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
+Xpd kick vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; a switch, in triode while the core runs
 
 * INJECTOR
 * Current is passed from vbg to vbn, so one device pulls the PMOS gates down

@@ -9,9 +9,11 @@ Xinn fn inn cs cs sg13_lv_pmos w=6u l=0.5u ng=2
 
 * FOLDING SINKS
 * About four fifths of each sink is fixed, the rest follows the common-mode loop.
-* The sinks gain area at their old current density, so they still saturate
-* under the folding node at ss_hot. The loop's share is kept small because
-* its gates slow the vcm node of the common-mode loop.
+* The loop's share is kept small because its gates slow the vcm node of the
+* common-mode loop. The sinks sit within 20 mV of Vdsat, either side, at every
+* corner, and the cascodes above them fall 50 mV short of saturation at ff_hot.
+* Both are kept: the tail sets the unit's gm, and an output loaded by 1/(12 gm)
+* hardly sees the lower ro.
 Xsfp fp vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6   ; 1.625 bias units
 Xsfn fn vbnf vss vss sg13_lv_nmos w=6.5u l=6u ng=6
 Xscp fp vcm vss vss sg13_lv_nmos w=1.12u l=4.5u ng=1 ; 0.375 bias unit from the CMFB

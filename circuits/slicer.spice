@@ -25,9 +25,10 @@ XCN1 op d2 cap_cmim w=2u l=2u
 XCN2 on d1 cap_cmim w=2u l=2u
 
 * GAIN STAGE
-* 2.4 um2 a device, so that each adds about 0.45 mV sigma at op,on behind the preamp gain of 3.2
-XMP5 y5 d1 tail2 tail2 sg13_lv_pmos w=8u l=0.3u ng=4
-XMP6 y6 d2 tail2 tail2 sg13_lv_pmos w=8u l=0.3u ng=4
+* 4.8 um2 a device, about 0.3 mV sigma each at op,on behind the preamp gain of 3.2. The
+* width keeps their Vsg low, so XMPT2 stays 50 mV above Vdsat at ss_hot.
+XMP5 y5 d1 tail2 tail2 sg13_lv_pmos w=16u l=0.3u ng=8
+XMP6 y6 d2 tail2 tail2 sg13_lv_pmos w=16u l=0.3u ng=8
 * Diode loads with a cross-coupled pair at 0.7 of their width. The positive feedback
 * gives about three times the gain of plain diodes and steers nearly all the current
 * to one side at 10 mV overdrive. Below 1 the ratio leaves no hysteresis.

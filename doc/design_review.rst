@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan and worked failing cases through it by hand. A
 second reading of the plan later added two cases on the benches, and a review
-of the first landed chain added three more (12 to 14). The table
+of the first landed chain added three more (12 to 14). Reviews of the drawn
+core and of the plan for the modes beyond the specification added 15 to 28,
+of which the table keeps those that concern the chain as it stands. The table
 keeps every finding, what the design does about it and which test or run in
 this project shows it. "Open" means the run exists but the row is not met yet,
 and the reason stands in ``signoff/pending``.
@@ -36,7 +38,7 @@ and the reason stands in ``signoff/pending``.
      - serious
      - post_amp has its own output CMFB to a reference made from its bias
        current through rppd and a weak-inversion diode, which holds op,on at
-       0.37 to 0.43 V over the corners. The slicer bench drives the slicer
+       0.25 to 0.37 V over the corners (lowered for finding 27). The slicer bench drives the slicer
        through post_amp at each corner, and ``headroom`` prints op,on against
        the slicer preamp's input range.
      - ``headroom`` and ``slicer`` at every corner in ``signoff run``; ``ber``
@@ -167,3 +169,64 @@ and the reason stands in ``signoff/pending``.
      - ``steps`` at every corner in ``signoff run``, rows ``lead_step`` and
        ``cm_step`` (overshoot at most 10%, the closed-loop face of a 58 degree
        margin), with the settling times printed.
+   * - 15
+     - The tenfold stretch row is missed at 9.02x (ff_cold, code 0) and is
+       listed nowhere.
+     - serious
+     - A project row ``tenfold_stretch`` in ``signoff/pending`` with the best
+       figure and the analysis of the Cp and offset trade: under the
+       untrimmed 18 mV offset row, three sizings top out near 9.0x at ff_cold,
+       and the one that reached 9.46x read 26 mV of offset.
+     - ``eq_ac`` at every corner prints the stretch row ``eq_bandwidth_10x``;
+       the trade is in ``doc/trade.rst``. With the post_amp of finding 27 the
+       best figure is RATIO_FF_COLD at ff_cold. Open, out of reach.
+   * - 16
+     - With the 5 MHz channel at ff_cold the nearest zero (code 0) gives a
+       46.8 mV eye at op,on and code 1 gives 64.4 mV.
+     - serious
+     - The trained mode picks the code by its measured eye. Until the
+       controller exists the code pins are set by hand, and the datasheet's
+       code selection section says which code to use.
+     - ``make code-map`` (model, every corner and channel) and one
+       whole-chain ``ber`` at ff_cold with code 1 forced, recorded in
+       ``doc/code_map.rst``. Open: the controller's rows are pending.
+   * - 20
+     - A fixed noise budget set against the ff_cold eye gives Q = 6.4 at the
+       hot crossing, and nothing measured the noise.
+     - serious
+     - ``ber`` runs ``.noise`` on the same netlist, code and corner, with the
+       source and channel resistors noiseless, and prints ``noise_mv``,
+       ``input_noise_mv`` and ``q_factor`` = (eye height / 2) / noise. It
+       fails if the post_amp's rppd loads show no thermal noise.
+     - Row ``q_factor`` (at least 7) at every corner in ``signoff run``:
+       Q_RANGE. ``make crossings`` prints it at ss_hot_fast_rc and
+       ff_cold_slow_rc (``doc/crossings.rst``), and the datasheet gives Q and
+       the error rate it extrapolates to at every corner. The cal_mux gate
+       budget comes with the calibrated mode. Done for the chain.
+   * - 27
+     - At ff_hot the post_amp pair and its cascodes leave saturation (pair
+       -55 mV, cascode -37 mV below Vdsat), and its gain falls from 11.5 to
+       7.45.
+     - serious
+     - Pair wells at vdd, the cascode gate hung from the pair's source
+       through an rppd drop and a replica cascode, wider cascodes, and op,on
+       lowered to 0.25 to 0.37 V with wider CM sinks (note *post_amp's stack
+       left saturation at the fast and hot corner*).
+     - ff_hot is a sign-off corner, so every row runs there. ``headroom``
+       prints ``amp_margin_mv`` for the post_amp's tail, pair and cascodes
+       (row ``amp_headroom``, at least 50 mV): 61 mV at worst, at ff_hot.
+       ``amp_gain`` gives the gain before and after (10.25 at ff_hot, from
+       7.45). Done.
+   * - 28
+     - Bias mirrors and unit devices below saturation at ff_hot: bias_gen's
+       ib_amp sink, the vcp branch's ``Xncp``, the units' NMOS cascodes and
+       CMFB sinks.
+     - minor, serious for a mirror that sets a block's current
+     - bias_gen's exported cascodes and the slicer's gain-stage pair are
+       wider, so every mirror that sets a block's current keeps at least
+       61 mV. ``Xncp``, the unit cascodes and the unit sinks stay in or near
+       triode on purpose, and their netlists say why.
+     - ``headroom`` reviews every MOS device of the chain at its operating
+       point (extracted gm_core), writes ``op_review.csv`` and prints the
+       worst margin of each block and role; the mirrors that set a block's
+       current are part of ``amp_headroom``. Done.

@@ -9,6 +9,7 @@ from . import stimulus
 from .bits import BitError, count_errors, prbs7
 from .eq_ac import fit_code
 from .measure import MeasureError
+from .noise import chain_noise, q_factor
 from .raw import RawError, read_raw
 from .spice import Setup, SpiceError
 
@@ -42,6 +43,8 @@ def main(argv=None):
         setup = Setup()
         zeros = {code: fit_code(setup, code).zero_hz for code in range(8)}
         code = nearest_code(zeros, args.pole)
+        noise = chain_noise(setup, code, args.pole)
+
         folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "fchan": args.pole,
                                                    "tramp": args.ramp, "tdelay": delay})
         plot = read_raw(folder / "ber.raw")[0]
@@ -57,6 +60,7 @@ def main(argv=None):
                            max_latency_bits=stimulus.EXTRA_BITS - 2)
         window = (time >= start) & (time <= start + len(sent) * bit_time)
         current = -np.trapezoid(plot["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+        quality = q_factor(eye.height, noise.output)
     except (SpiceError, RawError, MeasureError, BitError, OSError, ValueError) as error:
         print(f"ber: {error}", file=sys.stderr)
         return 1
@@ -75,6 +79,11 @@ def main(argv=None):
         print(f"op_first_bit_mv = {plot['slicer_in'][0] * 1e3:.4f}")
     print(f"transient_cpu_s = {float(analysis[0]):.1f}")
     print(f"power_mw = {current * setup.vdd * 1e3:.4f}")
+    print(f"noise_mv = {noise.output * 1e3:.4f}")
+    print(f"chain_gain = {noise.chain_gain:.4f}")
+    print(f"input_noise_mv = {noise.input_referred * 1e3:.4f}")
+    print(f"load_noise_mv = {noise.load_total * 1e3:.4f}")
+    print(f"q_factor = {quality:.3f}")
     return 0
 
 

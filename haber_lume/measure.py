@@ -16,18 +16,23 @@ class LeadFit:
     residual: float  # worst relative misfit over the band
 
 
-def _check_response(freq, response):
+def check_sweep(freq, values, kind=complex, least=4, name="response"):
+    """A frequency sweep and its values as arrays, or MeasureError."""
     freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if freq.ndim != 1 or freq.shape != response.shape:
-        raise MeasureError("frequency and response differ in shape")
-    if len(freq) < 4:
+    values = np.asarray(values, dtype=kind)
+    if freq.ndim != 1 or freq.shape != values.shape:
+        raise MeasureError(f"frequency and {name} differ in shape")
+    if len(freq) < least:
         raise MeasureError(f"{len(freq)} points are too few")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
-        raise MeasureError("response holds a value that is not finite")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name} holds a value that is not finite")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
         raise MeasureError("frequencies must be positive and rising")
-    return freq, response
+    return freq, values
+
+
+def _check_response(freq, response):
+    return check_sweep(freq, response)
 
 
 def fit_lead(freq, response, band=None):

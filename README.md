@@ -63,7 +63,7 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
 | `model/` | `haber_lume.va`, the Verilog-A model of the chain |
 | `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber`, `steps`, `model`, `code_map`) and the datasheet script |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
@@ -74,6 +74,6 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 ## Benches
 
-`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp` and `benches/steps.sp` with the corner's models. The other benches are plain decks.
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp` and `benches/steps.sp` with the corner's models. The other benches are plain decks.
 
 The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
