@@ -49,10 +49,11 @@ Xpr vref vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 Xnr vref vref vss vss sg13_lv_nmos w=1.75u l=2u ng=1
 
 * EXPORTED CURRENTS
-* The cascodes run at a third of the replica's density or less, so each sits
-* lower on its gate and leaves its mirror 50 mV above Vdsat at every corner.
+* The cascodes run below the current density of the diode that sets their gate,
+* so each needs less Vgs than its gate provides and leaves its mirror at least
+* 50 mV above Vdsat at every corner.
 Xsf sfc vbp vdd vdd sg13_lv_pmos w=26.1u l=2u ng=6     ; 20 uA out
-Xsfc ib_sf vcp sfc vdd sg13_lv_pmos w=24u l=0.5u ng=6
+Xsfc ib_sf vcp sfc vdd sg13_lv_pmos w=16u l=0.5u ng=4
 Xamp ampc vbnf vss vss sg13_lv_nmos w=13.24u l=6u ng=10 ; 10 uA in
 Xampc ib_amp vcn ampc vss sg13_lv_nmos w=16u l=0.5u ng=4
 Xslc slcc vbnf vss vss sg13_lv_nmos w=13.24u l=6u ng=10 ; 10 uA in

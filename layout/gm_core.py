@@ -369,7 +369,7 @@ DEVICES = {
     "pr": ("pmos", 2.0, [(1, 4.0)], "vref", "vbp", "vdd"),
     "nr": ("nmos", 2.0, [(1, 1.75)], "vref", "vref", "vss"),
     "sf": ("pmos", 2.0, [(6, 26.1)], "sfc", "vbp", "vdd"),
-    "sfc": ("pmos", 0.5, [(6, 24.0)], "ib_sf", "vcp", "sfc"),
+    "sfc": ("pmos", 0.5, [(4, 16.0)], "ib_sf", "vcp", "sfc"),
     # 13.24 um in ten fingers is drawn exactly as eight of 1.325 um and two of 1.32 um
     "amp": ("nmos", 6.0, [(8, 10.6), (2, 2.64)], "ampc", "vbnf", "vss"),
     "ampc": ("nmos", 0.5, [(4, 16.0)], "ib_amp", "vcn", "ampc"),

@@ -37,8 +37,8 @@ version keeps the gain near 11 at every corner, so we kept it.
 
 The same review moved three other bias mirrors that set a block's current:
 
-- bias_gen's ``Xampc`` and ``Xslcc`` are four times wider and ``Xsfc`` three
-  times, so the mirrors under them (``Xamp``, ``Xslc``, ``Xsf``) keep at least
+- bias_gen's ``Xampc`` and ``Xslcc`` are four times wider and ``Xsfc`` twice as
+  wide, so the mirrors under them (``Xamp``, ``Xslc``, ``Xsf``) keep at least
   65 mV above Vdsat at every corner. Before, ``Xamp`` had -2 mV and ``Xslc``
   3 mV at ss_hot, and ``Xsf`` 36 mV at ss_cold. gm_core is redrawn with these
   sizes.
