@@ -50,7 +50,7 @@ chain: setup layout
 stimulus:
 	$(PYTHON) -m haber_lume.stimulus
 
-# doc/datasheet_*.png and doc/datasheet_table.rst from the folder of a signoff run
+# doc/datasheet_*.png, datasheet_table.rst and datasheet_noise.rst from the folder of a signoff run
 RUN ?= build/signoff/haber_lume
 LABEL ?= signoff run in $(RUN)
 

@@ -145,9 +145,9 @@ Electrical characteristics
 
 The table below is generated from one ``signoff run
 signoff/haber_lume.toml`` and names that run in every row. The corners are
-tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C) and
-ff_cold (1.32 V, -40 C), with rppd and cap_cmim at their worst case on the
-slow corners and their best case on the fast one. Min and Max are taken over
+tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold
+(1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their
+worst case on the slow corners and their best case on the fast ones. Min and Max are taken over
 every corner and every code, node or loop that the row covers, and Typ over
 the same at tt alone.
 
@@ -203,6 +203,23 @@ Receive eye
 The counted period is the second PRBS7 period, which starts 127 bit times
 after the first bit. The eye height in each title is the ``ber`` bench's
 eye_height_mv, read at the sampling point of the error count.
+
+Noise and error rate
+~~~~~~~~~~~~~~~~~~~~
+
+One PRBS7 period without error says little about the error rate, so ``ber``
+also runs ``.noise`` on the same netlist, code and corner. The source and
+channel resistors are noiseless, because their noise is the TIA's, and the
+bench fails if the post_amp's rppd loads show no thermal noise. The output
+noise at op,on is integrated from 1 kHz to 1 GHz, which is conservative
+because the slicer filters further. Q is half the eye height at op,on over
+that rms noise, and the error rate is what Q gives for Gaussian noise,
+0.5 erfc(Q / sqrt 2). Below the Gm-C lead's pole the density at op,on is
+flat near 180 nV/sqrt(Hz), the noise of the twelve gm2 units amplified by
+post_amp, and above 10 MHz the post_amp's own wideband noise adds most of
+the total.
+
+.. include:: datasheet_noise.rst
 
 Mismatch and yield
 ------------------
