@@ -1,9 +1,9 @@
 Crossings of the corners
 ========================
 
-The four sign-off corners put process, supply, temperature and the passives
-at their ends together in the usual way: slow with cold or hot on 1.14 V and
-worst-case rppd and cap_cmim, fast with cold on 1.32 V and best-case
+The five sign-off corners put process, supply, temperature and the passives
+at their ends together: slow with cold or hot on 1.14 V and worst-case rppd
+and cap_cmim, fast with cold on 1.32 V or hot on 1.14 V and best-case
 passives. The specification's ranges also allow the other pairings, and the
 design leans on several of them. The bias tracks rppd, the zero moves with
 the RC product of rppd and cap_cmim, and the gm units' input common mode is
@@ -33,13 +33,14 @@ Crossings
      - 1.14
      - -40
      - wcs
-     - Slow and cold. This is also a sign-off corner, so CI runs it as well.
+     - Slow and cold. A sign-off corner, so CI runs it.
    * - ff_hot
      - ff
      - 1.14
      - 105
      - bcs
-     - Fast and hot at low supply
+     - Fast and hot at low supply. A sign-off corner since the first run
+       of these crossings found the post_amp's smallest eye there.
    * - ss_hot_fast_rc
      - ss
      - 1.14
@@ -67,90 +68,108 @@ Running it
     make crossings
 
 runs ``signoff sim sweeps/crossings.toml BENCH --corner
-ss_cold,ff_hot,ss_hot_fast_rc,ff_cold_slow_rc -j 4`` for ``eq_ac``,
-``headroom``, ``loops``, ``startup`` and ``slicer``, then ``ber`` once at
-100 Mb/s at ``BER_CROSSING`` (ff_hot, which has the lowest code-0 bandwidth of
-all crossings and corners). What each run printed is kept in
-``build/crossings/BENCH.txt`` and its decks and logs under
-``build/crossings/BENCH/``. ``eq_ac`` runs every code that a row asks for, so
-codes 0 to 7. The target exits with an error when any row is missed or any
-run fails, and writes every record first.
+ss_hot_fast_rc,ff_cold_slow_rc -j 4`` for ``eq_ac``, ``headroom``, ``loops``,
+``startup`` and ``slicer``, then ``ber`` at 100 Mb/s at both crossings
+(``BER_CROSSING``). ss_cold and ff_hot are sign-off corners, so CI covers
+them. What each run printed is kept in ``build/crossings/BENCH.txt`` and its
+decks and logs under ``build/crossings/BENCH/``. ``eq_ac`` runs codes 0 to 7,
+``headroom`` prints the post_amp's and the bias mirrors' margins
+(``amp_margin_mv``) beside the input ranges, and ``ber`` prints the noise and
+Q. The target exits with an error when any row is missed or any run fails,
+and writes every record first.
 
-The figures below were made by ``make crossings`` with ``CORES=2`` (eq_ac,
-slicer and ber at ff_hot), then ``make crossings CROSSING_BENCHES="headroom
-loops startup" BER_CROSSING= CORES=2`` for the three benches whose first run
-could not find the schematic subcircuits of the drawn core (see below).
+The figures below are from ``make crossings CORES=3`` on commit 605ffb5 (gm_core
+extracted, the other blocks schematics).
 
 Results
 -------
 
-Every binding row holds at every crossing. The only miss is the stretch row
-for tenfold equalization at code 0, which the sign-off corners miss too.
+Every row of the specification holds at both crossings. The project row
+``amp_headroom`` is missed at ss_hot_fast_rc by the slicer's two tails, and
+the stretch row for tenfold equalization is missed as at the sign-off
+corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Crossing
      - Code-0, code-7 ratio (at least 8x)
      - Worst zero error (at most 30%)
-     - Least headroom (at least 50 mV)
+     - Least input headroom (at least 50 mV)
+     - Least amp margin (project, at least 50 mV)
      - Least phase margin (at least 60 deg)
      - Slowest start-up (at most 5 us)
      - Slicer delays, rise and fall (at most 3 ns)
-   * - ss_cold
-     - 9.94, 10.39
-     - 22.6% (code 2)
-     - 68.6 mV (op,on)
-     - 79.4 deg
-     - 3.63 us
-     - 1.17, 1.40 ns
-   * - ff_hot
-     - 8.90, 10.78
-     - 17.6% (code 0)
-     - 221.6 mV (op,on)
-     - 81.1 deg
-     - 2.54 us
-     - 1.24, 1.26 ns
    * - ss_hot_fast_rc
-     - 9.61, 10.53
-     - 11.2% (code 0)
-     - 79.3 mV (op,on)
-     - 79.3 deg
-     - 3.31 us
-     - 1.24, 1.57 ns
+     - 9.92, 10.58
+     - 11.3% (code 0)
+     - 158.3 mV (op,on)
+     - 21.6 mV (slicer XMPT2)
+     - 78.6 deg
+     - 3.22 us
+     - 1.41, 1.77 ns
    * - ff_cold_slow_rc
-     - 9.58, 10.77
+     - 9.66, 10.80
      - 14.4% (code 7)
-     - 199.7 mV (op,on)
-     - 80.7 deg
+     - 131.1 mV (op,on)
+     - 65.1 mV (bias_gen mirror)
+     - 77.9 deg
      - 2.75 us
-     - 1.12, 1.13 ns
+     - 1.41, 1.42 ns
 
-Peaking is 0 dB at codes 0 and 7 at every crossing. The slicer's ``out``
-reaches 0.06 to 0.19 V and 0.93 to 1.27 V at 10 mV overdrive, and dout
-reaches both rails within 0.2 mV.
+Peaking is 0 dB at codes 0 and 7 at both crossings. The post_amp's pair and
+cascodes keep 110 and 104 mV above Vdsat at ss_hot_fast_rc and 154 and
+138 mV at ff_cold_slow_rc, and its tail 52 and 398 mV.
 
-``ber`` ran once at ff_hot, the crossing with the lowest code-0 bandwidth. It
-picked code 0 (zero at 5.88 MHz) and received the counted PRBS7 period with 0
-errors and 127 bits right. The eye at op,on was 31.2 mV high and 0.93 UI wide,
-dout was 0.92 UI wide, and the transient took 452 s of ngspice analysis time.
-The supply power there read 2.803 mW. The specification sets power at the
-typical corner only, so this is not a miss, but it shows that the fast, hot
-corner carries about 40% more current than tt.
+``ber`` at 100 Mb/s through the 5 MHz channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Errors
+     - Eye at op,on (mV)
+     - Noise at op,on (mV rms)
+     - Input-referred noise (mV rms)
+     - Q
+     - Supply power (mW)
+   * - ss_hot_fast_rc
+     - 0
+     - 0 of 127
+     - 52.2
+     - 1.99
+     - 2.67
+     - 13.1
+     - 2.57
+   * - ff_cold_slow_rc
+     - 0
+     - 0 of 127
+     - 66.2
+     - 1.56
+     - 1.90
+     - 21.2
+     - 1.63
 
 Reading the figures
 -------------------
 
-- ff_hot gives the lowest code-0 bandwidth of any corner, 8.90x, and the
-  smallest eye at op,on. The follower's 1/(gm + gmb) is 98 ohm there, so the
-  ratio is lost to Cp, which is largest with fast devices and best-case
-  cap_cmim.
-- Best-case passives on slow transistors take the zero error down to 8 to
-  11%, and worst-case passives on fast transistors leave it at 13 to 14%. The
-  largest zero error of the crossings is at ss_cold (22.6%, code 2).
-- The op,on headroom is the narrowest margin at the slow crossings (68.6 mV at
-  ss_cold, 79.3 mV at ss_hot_fast_rc).
+- At ss_hot_fast_rc the slicer's tails sit in weak inversion at their Vdsat
+  floor while op,on and the preamp's outputs sit highest, so they keep 21.6
+  and 44.5 mV. The slicer still meets its delay there, and the chain receives
+  with Q = 13.1. Two attempts to mend it cost more elsewhere, and the item
+  stands in ``signoff/pending`` (``slicer_tails_ss_hot_fast_rc``).
+- The ss_hot_fast_rc crossing draws 2.57 mW, because fast rppd raises the
+  constant-gm bias current at slow, hot transistors. The specification sets
+  power at the typical corner only.
+- Worst-case passives on fast transistors give the lowest code-0 ratio of the
+  crossings (9.66x), still above the 9.1x of ff_cold.
+
+Before ff_hot became a sign-off corner, the first run of these crossings gave
+8.90x and a 31.2 mV eye at op,on there, with the post_amp's pair
+and cascode in triode. The repair is in *post_amp's stack left saturation at
+the fast and hot corner*.
 
 A failure met on the way
 ------------------------

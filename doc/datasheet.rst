@@ -178,15 +178,15 @@ Equalizer response
 .. figure:: datasheet_response.png
 
    Response from the channel's source to op,on at tt for every code, with the
-   channel pole at the code's fitted zero (CI signoff run on commit 2563590,
+   channel pole at the code's fitted zero (CI signoff run on commit 72eaf7a,
    extracted core).
 
 .. figure:: datasheet_codes.png
 
    Fitted zero and bandwidth ratio against code at every corner (CI signoff
-   run on commit 2563590, extracted core).
+   run on commit 72eaf7a, extracted core).
 
-In this run code 0 has the narrowest ratio, 9.02x at ff_cold, where cap_cmim
+In this run code 0 has the narrowest ratio, 9.11x at ff_cold, where cap_cmim
 is at its best case and the device capacitance at eqp,eqn is not. The zero
 error is largest at ff_cold code 0 (25.7%), where most of it is the RC product
 of rppd and cap_cmim.
@@ -197,8 +197,8 @@ Receive eye
 .. figure:: datasheet_eye.png
 
    Eyes at op,on and at dout over the counted PRBS7 period at 100 Mb/s, at tt
-   and at ff_cold, the corner with the smallest op,on eye (CI signoff run on
-   commit 2563590, extracted core).
+   and at ff_hot, the corner with the smallest op,on eye (CI signoff run on
+   commit 72eaf7a, extracted core).
 
 The counted period is the second PRBS7 period, which starts 127 bit times
 after the first bit. The eye height in each title is the ``ber`` bench's
@@ -214,21 +214,27 @@ bench fails if the post_amp's rppd loads show no thermal noise. The output
 noise at op,on is integrated from 1 kHz to 1 GHz, which is conservative
 because the slicer filters further. Q is half the eye height at op,on over
 that rms noise, and the error rate is what Q gives for Gaussian noise,
-0.5 erfc(Q / sqrt 2). Below the Gm-C lead's pole the density at op,on is
-flat near 180 nV/sqrt(Hz), the noise of the twelve gm2 units amplified by
-post_amp, and above 10 MHz the post_amp's own wideband noise adds most of
-the total.
+0.5 erfc(Q / sqrt 2). At tt the density at op,on is 185 nV/sqrt(Hz) at
+1 MHz, 161 nV/sqrt(Hz) at 10 MHz and 94 nV/sqrt(Hz) at 100 MHz, and the band
+above 10 MHz carries 1.68 of the 1.77 mV rms (read from the noise run of
+``ber`` at tt in the run below). The smallest Q is at ff_hot, where the eye is
+smallest and the hot devices are noisiest.
 
 .. include:: datasheet_noise.rst
 
 Mismatch and yield
 ------------------
 
-The offset_sigma row gives 13.0 mV over 30 fixed-seed samples at tt. One bit
-is only +/-50 mV at the input, so we also count bit errors under mismatch
-outside CI (``make yield``). The record is *Offset against the signal: bit
-errors under mismatch*, made with gm_core from its extraction and the other
-blocks as schematics, 20 fixed-seed samples at each of tt and ff_cold.
+The offset_sigma row gives 14.7 mV over 30 fixed-seed samples at tt in the
+run above. One bit is only +/-50 mV at the input, so we also count bit errors
+under mismatch outside CI (``make yield``). The record is *Offset against the
+signal: bit errors under mismatch*, made with gm_core from its extraction and
+the other blocks as schematics, 20 fixed-seed samples at each of tt and
+ff_cold. It was made before the post_amp and bias mirrors were repaired for
+their headroom, when offset_sigma read 13.0 mV, and has not been rerun. The
+redrawn gm_core lists its extracted devices in another order, so the same
+seeds now draw other dies (12.8 mV on the core before its last bias change,
+14.7 mV after, both over the 30 seeds of ``signoff run``).
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +316,7 @@ output folder of a signoff run::
     make datasheet                                   # RUN=build/signoff/haber_lume
     make datasheet RUN=path/to/run LABEL="name of the run"
 
-The figures in this document come from the CI signoff run on commit 2563590
+The figures in this document come from the CI signoff run on commit 72eaf7a
 on a clean clone. The script fails on a missing run folder, raw file or
 figure, and on any log line that it cannot read, rather than leave a plot or a
 row out.

@@ -179,7 +179,7 @@ and the reason stands in ``signoff/pending``.
        and the one that reached 9.46x read 26 mV of offset.
      - ``eq_ac`` at every corner prints the stretch row ``eq_bandwidth_10x``;
        the trade is in ``doc/trade.rst``. With the post_amp of finding 27 the
-       best figure is RATIO_FF_COLD at ff_cold. Open, out of reach.
+       best figure is 9.11x at ff_cold. Open, out of reach.
    * - 16
      - With the 5 MHz channel at ff_cold the nearest zero (code 0) gives a
        46.8 mV eye at op,on and code 1 gives 64.4 mV.
@@ -199,7 +199,7 @@ and the reason stands in ``signoff/pending``.
        ``input_noise_mv`` and ``q_factor`` = (eye height / 2) / noise. It
        fails if the post_amp's rppd loads show no thermal noise.
      - Row ``q_factor`` (at least 7) at every corner in ``signoff run``:
-       Q_RANGE. ``make crossings`` prints it at ss_hot_fast_rc and
+       11.9 (ff_hot) to 21.5 (ss_cold). ``make crossings`` prints it at ss_hot_fast_rc and
        ff_cold_slow_rc (``doc/crossings.rst``), and the datasheet gives Q and
        the error rate it extrapolates to at every corner. The cal_mux gate
        budget comes with the calibrated mode. Done for the chain.
@@ -214,9 +214,11 @@ and the reason stands in ``signoff/pending``.
        left saturation at the fast and hot corner*).
      - ff_hot is a sign-off corner, so every row runs there. ``headroom``
        prints ``amp_margin_mv`` for the post_amp's tail, pair and cascodes
-       (row ``amp_headroom``, at least 50 mV): 61 mV at worst, at ff_hot.
-       ``amp_gain`` gives the gain before and after (10.25 at ff_hot, from
-       7.45). Done.
+       (row ``amp_headroom``, at least 50 mV): 60.4 mV at worst, the pair at
+       ff_hot. ``amp_gain`` gives the gain before and after (10.3 at ff_hot,
+       from 7.45). Done at the corners; at the ss_hot_fast_rc crossing the
+       slicer's tails keep 21.6 and 44.5 mV, which ``signoff/pending``
+       lists.
    * - 28
      - Bias mirrors and unit devices below saturation at ff_hot: bias_gen's
        ib_amp sink, the vcp branch's ``Xncp``, the units' NMOS cascodes and

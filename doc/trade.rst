@@ -138,3 +138,47 @@ kit's MOS wrapper computes for unshared diffusions, while the drawn fingers
 share theirs, and at the 12 gm2 input pairs and 13 unit outputs that saving
 is larger than the extra wiring. The worst corner stays ff_cold, now 13% over
 the 8x limit and still short of the 10x stretch row.
+
+post_amp stack repaired for the hot corners
+-------------------------------------------
+
+The post_amp's pair and cascodes were taken back into saturation at ff_hot
+(note *post_amp's stack left saturation at the fast and hot corner*). The
+pair's size, and so its share of Cp and of the offset, did not change. The
+code-0 ratio rose at every corner, because the post_amp now keeps its gain
+near 11 wherever its cascodes used to squeeze the pair. Before is the CI
+signoff run on commit 2563590 (ff_hot from ``make crossings`` on the same
+design), after is the CI signoff run on commit 72eaf7a, both with gm_core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code-0 ratio, before
+     - Code-0 ratio, after
+   * - tt
+     - 9.57
+     - 9.71
+   * - ss_hot
+     - 10.03
+     - 10.29
+   * - ss_cold
+     - 9.94
+     - 9.98
+   * - ff_cold
+     - 9.02
+     - 9.11
+   * - ff_hot
+     - 8.90
+     - 9.36
+
+The supply power at tt read 1.967 mW before and 1.984 mW after, because the
+cascode bias takes its current from the post_amp's own tail. The offset sigma
+over the 30 seeds read 12.96 mV before and 14.69 mV after. The repair also
+redrew gm_core, whose extracted devices then come in another order, so each
+seed draws another die. The same seeds on the repaired design read 12.83 mV
+one bias_gen change earlier (a cascode of four fingers instead of six). Two
+independent 30-sample sigmas differ by about 18% (one standard error each of
+13%), and 12.83 against 14.69 mV is 14%. The tenfold stretch row stays out of reach at 9.11x
+at ff_cold (``signoff/pending``, ``tenfold_stretch``).

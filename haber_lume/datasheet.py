@@ -77,6 +77,8 @@ PARAMETERS = {
     "model_agreement": ("Model against the extracted bandwidth", "codes 0 and 7"),
     "lead_step": ("Overshoot of the Gm-C lead step", "through the channel, codes 0 and 7"),
     "cm_step": ("Overshoot of the eqp,eqn common mode", "current step, codes 0 and 7"),
+    "q_factor": ("Q, half the op,on eye over its rms noise", "5 MHz channel, noise 1 kHz to 1 GHz"),
+    "amp_headroom": ("Vds above Vdsat, post_amp and bias mirrors", "tail, pair, cascodes and every mirror that sets a block's current"),
 }
 
 
@@ -358,7 +360,7 @@ def table_lines(run, label, corners, rows):
         else:
             least = typ = most = "no figure in this run"
         # a cell of punctuation alone (%) reads as a section line in RST
-        unit = row.unit if any(char.isalnum() for char in row.unit) else f"\\{row.unit}"
+        unit = row.unit if not row.unit or any(char.isalnum() for char in row.unit) else f"\\{row.unit}"
         cells.append([parameter, condition, least, typ, most, unit, limit_text(row), status, source, label])
 
     return lines + list_rows(cells)
