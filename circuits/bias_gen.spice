@@ -2,7 +2,8 @@
 
 * BETA MULTIPLIER
 * Xgm1 is a copy of the unit input device at the same current, so the unit gm
-* follows 1/R of Xres. The NMOS mirror is built from self-cascodes and Xgm4
+* follows 1/R of Xres. The NMOS mirror is built from self-cascodes, whose
+* long lower devices work in triode by design, and Xgm4
 * has a cascode, which hold the current against the supply. The drains of Xmn1
 * and Xmn3 follow the supply, so their upper devices are long: their output
 * conductance sets how long the bias takes to settle on a slow supply ramp.

@@ -22,7 +22,9 @@ SUPPLY_PINS = {"vdd", "vss"}
 # ROLES
 BIAS_LINES = {"vbp", "vbnf", "vbn", "vcm", "ibias", "ctl"}
 CASCODE_LINES = {"vcp", "vcn", "cas"}
-ROLES = ("dummy", "diode", "self_cascode_bottom", "switch", "cascode", "current_source", "signal_pair", "other")
+START_LINES = {"kick"}  # bias_start's detector, which sits at a rail once the core runs
+ROLES = ("dummy", "diode", "self_cascode_bottom", "switch", "start_up", "cascode", "current_source", "signal_pair",
+         "other")
 BLOCKS = ("sf_buffer", "cap_bank", "gm_core", "post_amp", "slicer")
 
 # AMP SET
@@ -245,6 +247,8 @@ def classify(devices, logic_nets, rails):
             return "self_cascode_bottom"
         if device.gate.name in logic_nets:
             return "switch"
+        if (device.drain.aliases | device.gate.aliases) & START_LINES:
+            return "start_up"
         if device.gate.aliases & CASCODE_LINES:
             return "cascode"
         if device.gate.aliases & BIAS_LINES:

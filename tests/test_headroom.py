@@ -51,7 +51,7 @@ def test_devices_of_the_blocks_only(circuit):
     assert "xdut.xbank.xms" in paths
     assert not any(".xi0a." in path for path in paths)
     assert "xdut.xcore.x12" not in paths
-    assert len(paths) == len(circuit.devices) == 27
+    assert len(paths) == len(circuit.devices) == 28
 
 
 def test_nets_named_as_ngspice_knows_them(circuit):
@@ -117,6 +117,7 @@ def test_floating_source_by_voltage(circuit):
     ("xdut.xamp.xcore.xmp1", "signal_pair"),
     ("xdut.xbank.xms", "switch"),
     ("xdut.xcore.x10", "dummy"),
+    ("xdut.xcore.x13", "start_up"),
     ("xdut.xbuffer.xmfp", "other"),
 ])
 def test_role(circuit, path, role):

@@ -29,6 +29,7 @@ X10 vdd vdd vdd vdd sg13_lv_pmos w=3.9u l=4u pre_layout=0
 X11 well_5_5_24_9_dw eqp net_7_5_25_14 well_5_5_24_9_dw sg13_lv_pmos w=3u
 + l=0.5u pre_layout=0
 X12 vdd xbias_xcore_src vss rppd l=48u w=0.5u b=0
+X13 xbias_xstart_kick xbias_vbn vss vss sg13_lv_nmos w=2u l=1u pre_layout=0
 Cw0 eqp vss 1e-15
 .ends gm_core
 
