@@ -178,13 +178,13 @@ Equalizer response
 .. figure:: datasheet_response.png
 
    Response from the channel's source to op,on at tt for every code, with the
-   channel pole at the code's fitted zero (CI signoff run on commit 72eaf7a,
+   channel pole at the code's fitted zero (CI signoff run on commit 0726419,
    extracted core).
 
 .. figure:: datasheet_codes.png
 
    Fitted zero and bandwidth ratio against code at every corner (CI signoff
-   run on commit 72eaf7a, extracted core).
+   run on commit 0726419, extracted core).
 
 In this run code 0 has the narrowest ratio, 9.11x at ff_cold, where cap_cmim
 is at its best case and the device capacitance at eqp,eqn is not. The zero
@@ -198,7 +198,7 @@ Receive eye
 
    Eyes at op,on and at dout over the counted PRBS7 period at 100 Mb/s, at tt
    and at ff_hot, the corner with the smallest op,on eye (CI signoff run on
-   commit 72eaf7a, extracted core).
+   commit 0726419, extracted core).
 
 The counted period is the second PRBS7 period, which starts 127 bit times
 after the first bit. The eye height in each title is the ``ber`` bench's
@@ -316,7 +316,7 @@ output folder of a signoff run::
     make datasheet                                   # RUN=build/signoff/haber_lume
     make datasheet RUN=path/to/run LABEL="name of the run"
 
-The figures in this document come from the CI signoff run on commit 72eaf7a
+The figures in this document come from the CI signoff run on commit 0726419
 on a clean clone. The script fails on a missing run folder, raw file or
 figure, and on any log line that it cannot read, rather than leave a plot or a
 row out.

@@ -141,7 +141,7 @@ model_agreement row holds to 15%. The figures below come from the ``model`` benc
 The worst error is 4.8%, at ss_cold code 7. The model reads 1.7 to 4.8% high at
 code 7 at every corner and within 0.6% at code 0.
 
-The CI run on commit 72eaf7a, with the post_amp repaired for its headroom and
+The CI run on commit 0726419, with the post_amp repaired for its headroom and
 ff_hot as a fifth corner, reads 0.09 to 0.76% at code 0 and 1.68 to 4.81% at
 code 7, 0.29 and 2.49% at ff_hot. The measured Cp at code 0 fell by 21 to
 46 fF at the four earlier corners (265 fF at tt, 313 fF at ff_hot). We have

@@ -148,7 +148,7 @@ pair's size, and so its share of Cp and of the offset, did not change. The
 code-0 ratio rose at every corner, because the post_amp now keeps its gain
 near 11 wherever its cascodes used to squeeze the pair. Before is the CI
 signoff run on commit 2563590 (ff_hot from ``make crossings`` on the same
-design), after is the CI signoff run on commit 72eaf7a, both with gm_core
+design), after is the CI signoff run on commit 0726419, both with gm_core
 extracted.
 
 .. list-table::
