@@ -38,7 +38,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
 | Stretch: tenfold equalization | at least 10x | 9.71x | 9.11x, missed |
 
-The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). The longest bench is the `ber` transient, 468 to 494 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 16.5 minutes and 104 CPU-minutes on 8 cores.
+The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). The longest bench is the `ber` transient, 454 to 512 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 16.5 minutes and 104 CPU-minutes on 8 cores.
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
