@@ -10,7 +10,7 @@ XMPB ibias ibias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * OUTPUT CM REFERENCE
 * A copy of the bias current through a short rppd and a weak-inversion NMOS
-* diode. op,on sits at 0.27 to 0.38 V and falls with temperature, which leaves
+* diode. op,on sits at 0.26 to 0.37 V and falls with temperature, which leaves
 * the pair and its cascodes their Vsd at fast and hot corners. A divider from
 * vdd would follow a slow supply ramp and leave op,on unsettled 5 us after it.
 XMPR ref ibias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -18,12 +18,12 @@ XRR ref mid vss rppd w=0.5u l=3u b=0
 XMNR mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * CASCODE GATES
-* Hung from the pair's source, so the pair keeps about 0.2 V of Vsd wherever
+* Hung from the pair's source, so the pair keeps 0.22 to 0.28 V of Vsd wherever
 * its Vsg goes: a replica cascode under an rppd drop from tail. The replica's
-* sink is rppd too, because cas sits at 0.16 V, too low for an NMOS sink, and
+* sink is rppd too, because cas sits near 0.11 V, too low for an NMOS sink, and
 * XRS against XRC sets the drop as a ratio of resistors.
 XRC tail x vss rppd w=0.5u l=58u b=0
-XMCR cas cas x x sg13_lv_pmos w=4u l=0.2u ng=1       ; cascode density at 11 uA
+XMCR cas cas x x sg13_lv_pmos w=4u l=0.2u ng=1       ; cascode density at 8.5 uA
 XRS cas vss vss rppd w=0.5u l=25u b=0
 
 * WIRE LOADS
@@ -41,7 +41,7 @@ XMPT tail ibias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32
 * 33 um2 a device for about 0.5 mV offset sigma, most of the amplifier's total. The extra
 * width also raises gm/Id, which lets the loads take more of the current from the sinks.
 * op is on the eqn side, so op - on follows eqp - eqn. The wells sit at vdd: body effect
-* lifts tail by 60 to 70 mV at the fast and hot corners, where the stack is short.
+* lifts tail by about 60 mV at the fast and hot corner, where the stack is short.
 XMP1 d1 eqp tail vdd sg13_lv_pmos w=132u l=0.25u ng=24
 XMP2 d2 eqn tail vdd sg13_lv_pmos w=132u l=0.25u ng=24
 

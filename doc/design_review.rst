@@ -38,7 +38,7 @@ and the reason stands in ``signoff/pending``.
      - serious
      - post_amp has its own output CMFB to a reference made from its bias
        current through rppd and a weak-inversion diode, which holds op,on at
-       0.25 to 0.37 V over the corners (lowered for finding 27). The slicer bench drives the slicer
+       0.26 to 0.37 V over the corners (lowered for finding 27). The slicer bench drives the slicer
        through post_amp at each corner, and ``headroom`` prints op,on against
        the slicer preamp's input range.
      - ``headroom`` and ``slicer`` at every corner in ``signoff run``; ``ber``
@@ -210,7 +210,7 @@ and the reason stands in ``signoff/pending``.
      - serious
      - Pair wells at vdd, the cascode gate hung from the pair's source
        through an rppd drop and a replica cascode, wider cascodes, and op,on
-       lowered to 0.25 to 0.37 V with wider CM sinks (note *post_amp's stack
+       lowered to 0.26 to 0.37 V with wider CM sinks (note *post_amp's stack
        left saturation at the fast and hot corner*).
      - ff_hot is a sign-off corner, so every row runs there. ``headroom``
        prints ``amp_margin_mv`` for the post_amp's tail, pair and cascodes

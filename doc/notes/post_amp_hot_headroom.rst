@@ -11,18 +11,18 @@ the pair and cascode shared 0.30 V where they needed 0.50 V. No row saw it,
 because ``headroom`` looked only at the input ranges of the gm units and the
 slicer.
 
-Fix, in three parts, each worth 60 to 70 mV at ff_hot:
+Fix, in three parts:
 
 - The pair's wells go to vdd instead of tail. Body effect lifts tail, which
   takes Vsd from the tail mirror. The mirror and its reference are twice as
   wide for a lower Vdsat, and keep 99 mV above it at ss_cold and 103 mV at
   ss_hot (234 and 119 mV before).
 - The cascode gate hangs from tail: an rppd drop and a replica cascode
-  (``XRC``, ``XMCR``, ``XRS``) put the pair's drains about 0.2 V under its
+  (``XRC``, ``XMCR``, ``XRS``) put the pair's drains 0.22 to 0.28 V under its
   source at every corner, as a ratio of resistors. The replica's current is
   taken from the tail, so the supply current does not change. The cascodes
   are twice as wide for a lower Vdsat.
-- op,on moves down from 0.37 to 0.43 V to 0.25 to 0.37 V (a 3 um instead of a
+- op,on moves down from 0.37 to 0.43 V to 0.26 to 0.37 V (a 3 um instead of a
   22 um rppd in the reference), so it now falls with temperature. The CM
   sinks went from W/L 5 to 20 to stay saturated under the lower op,on. The
   slicer's preamp tail gains the same Vsd: it had -1 mV above Vdsat at ss_hot
