@@ -30,9 +30,10 @@ Fix, in three parts:
 
 We also tried dropping the cascodes with the pair at twice the current and
 the loads at half the resistance, neutralized with cross-coupled cap_cmim.
-The pair's Cgd is near 60 fF, and an equal neutralization cap on each output
-leaves a gain of 8.8 with a 204 to 280 MHz output pole and 8.73x at ff_cold
-code 0 (``amp_gain`` and ``eq_ac`` on that variant, not kept). The cascoded
+A sweep of the caps put the balance with the pair's Cgd near 63 fF a side,
+where the tt code-0 ratio matched the cascoded design's. That variant had a
+gain of 8.8 with a 204 to 280 MHz output pole, and 8.73x at ff_cold code 0
+(the ``amp_gain`` deck and ``eq_ac`` on that variant, not kept). The cascoded
 version keeps the gain near 11 at every corner, so we kept it.
 
 The same review moved three other bias mirrors that set a block's current:
