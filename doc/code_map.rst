@@ -218,3 +218,53 @@ Through the 5 MHz channel the long pattern's runs of up to 15 equal bits cost
 little. The eye is 44.9 mV against 46.7 mV for PRBS7 with the same code in
 the code map, and no bit is lost. The 0.7 MHz channel fails at 100 Mb/s as
 in the code map.
+
+The transistor chain with code 1
+--------------------------------
+
+``ber`` takes the code whose zero lies nearest the channel pole, which is
+code 0 at every corner. ``signoff sim signoff/haber_lume.toml ber_code1
+--corner ff_cold,ff_hot`` runs the same bench with code 1 forced, on the
+netlists of commit 0726419 with gm_core extracted and the other blocks as
+schematics. Code 0 is
+from the CI signoff run on commit 0726419, the same netlists. Both receive
+the counted PRBS7 period at 100 Mb/s through the 5 MHz channel without error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Zero (MHz)
+     - Eye at op,on (mV)
+     - Eye width at op,on (UI)
+     - Q
+   * - ff_cold
+     - 0
+     - 6.29
+     - 45.6
+     - 0.920
+     - 14.5
+   * - ff_cold
+     - 1
+     - 3.31
+     - 62.6
+     - 0.863
+     - 21.9
+   * - ff_hot
+     - 0
+     - 5.88
+     - 44.4
+     - 0.936
+     - 11.9
+   * - ff_hot
+     - 1
+     - 3.08
+     - 55.0
+     - 0.843
+     - 16.2
+
+Code 1 opens the eye a third higher at the fast corners, as the model's code
+map says, at the cost of about 0.06 to 0.09 UI of width. The training that
+picks the code by its measured eye is part of the controller, which is not
+built yet.

@@ -187,9 +187,11 @@ and the reason stands in ``signoff/pending``.
      - The trained mode picks the code by its measured eye. Until the
        controller exists the code pins are set by hand, and the datasheet's
        code selection section says which code to use.
-     - ``make code-map`` (model, every corner and channel) and one
-       whole-chain ``ber`` at ff_cold with code 1 forced, recorded in
-       ``doc/code_map.rst``. Open: the controller's rows are pending.
+     - ``make code-map`` (model, every corner and channel), and the bench
+       ``ber_code1`` (the whole chain with code 1 forced) at ff_cold and
+       ff_hot, outside CI: 62.6 and 55.0 mV against 45.6 and 44.4 mV with
+       code 0, recorded in ``doc/code_map.rst``. Open: the controller's rows
+       are pending.
    * - 20
      - A fixed noise budget set against the ff_cold eye gives Q = 6.4 at the
        hot crossing, and nothing measured the noise.

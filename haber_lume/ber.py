@@ -34,6 +34,8 @@ def main(argv=None):
                         help="start from a supply ramp of this many seconds instead of the operating point")
     parser.add_argument("--pole", type=float, default=CHANNEL_POLE,
                         help="channel pole in Hz; the code whose zero lies nearest it is used")
+    parser.add_argument("--code", type=int, choices=range(8),
+                        help="run this code instead of the one whose zero lies nearest the pole")
     args = parser.parse_args(argv)
     bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
     bit_time = 1 / bitrate
@@ -42,7 +44,7 @@ def main(argv=None):
     try:
         setup = Setup()
         zeros = {code: fit_code(setup, code).zero_hz for code in range(8)}
-        code = nearest_code(zeros, args.pole)
+        code = nearest_code(zeros, args.pole) if args.code is None else args.code
         noise = chain_noise(setup, code, args.pole)
 
         folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "fchan": args.pole,

@@ -52,9 +52,11 @@ The same review moved three other bias mirrors that set a block's current:
   stay, because the unit's gm comes from its tail and its output, loaded by
   1/(12 gm), hardly sees the lower ro. Each netlist says so beside the device.
 
-Figures (``signoff sim signoff/haber_lume.toml amp_gain`` and ``headroom``
-at each corner; gm_core extracted, the other blocks schematics; before is
-the same two benches on the netlists of commit a3b07bb):
+Figures (gm_core extracted, the other blocks schematics). Before is
+``signoff sim signoff/haber_lume.toml amp_gain`` and ``headroom`` at each
+corner on the netlists of commit a3b07bb. After is ``amp_gain`` on the
+netlists of commit 0726419 and ``headroom`` of the CI signoff run on the same
+commit.
 
 .. list-table::
    :header-rows: 1

@@ -59,7 +59,7 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today. Every row of the specification is met, and so are the project's own rows. The five locked rows of the controller fail because the controller is not built yet, and stand in the pending list. The list also names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), and the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today. Every row of the specification is met, and so are the project's own rows. The five locked rows of the controller fail because the controller is not built yet, and stand in the pending list. The list also names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), and two budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz) and the follower's output resistance at ss_cold (155 against 150 ohm). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
 
 ## Layout of the repository
 
