@@ -102,7 +102,12 @@ crossings: setup layout
 # signoff sim takes 0 samples or at least 2
 SAMPLES ?= 20
 YIELD_CORNERS ?= tt,ff_cold
+# empty leaves out the static offsets and their margin
 INPUT_OFFSETS ?= -0.035,-0.03,-0.025,-0.02,0.02,0.025,0.03,0.035
+# calibrated at 27 C, then read at -40 and 105 C; it must be one of YIELD_CORNERS
+DRIFT_CORNER ?= tt
+# offset_sigma of the last sign-off run
+REFERENCE_SIGMA ?= 14.69
 
 yield: setup layout
 	@mkdir -p build/yield; status=0; \
@@ -112,10 +117,17 @@ yield: setup layout
 	  --out build/yield/offset > build/yield/offset.txt 2>&1; \
 	$(SIGNOFF_SIM) sweeps/yield.toml ber --corner $(YIELD_CORNERS) --samples $(SAMPLES) --at bitrate=100e6 -j $(CORES) \
 	  --out build/yield/ber > build/yield/ber.txt 2>&1; \
-	$(SIGNOFF_SIM) sweeps/yield.toml ber --corner $(YIELD_CORNERS) --samples 0 --at bitrate=100e6 \
-	  --at input_offset=$(INPUT_OFFSETS) -j $(CORES) --out build/yield/margin > build/yield/margin.txt 2>&1; \
+	if [ -n "$(INPUT_OFFSETS)" ]; then \
+	  $(SIGNOFF_SIM) sweeps/yield.toml ber --corner $(YIELD_CORNERS) --samples 0 --at bitrate=100e6 \
+	    --at input_offset=$(INPUT_OFFSETS) -j $(CORES) --out build/yield/margin > build/yield/margin.txt 2>&1; \
+	fi; \
+	$(SIGNOFF_SIM) sweeps/yield.toml ber_cal --corner $(YIELD_CORNERS) --samples $(SAMPLES) -j $(CORES) \
+	  --out build/yield/ber_cal > build/yield/ber_cal.txt 2>&1; \
+	$(SIGNOFF_SIM) sweeps/yield.toml trim_drift --corner $(DRIFT_CORNER) --samples $(SAMPLES) -j $(CORES) \
+	  --out build/yield/drift > build/yield/drift.txt 2>&1; \
 	$(BIN)/python -m haber_lume.yield_record build/yield --corners $(YIELD_CORNERS) --samples $(SAMPLES) \
-	  --input-offsets=$(INPUT_OFFSETS) > build/yield/record.txt || status=1; \
+	  --input-offsets=$(INPUT_OFFSETS) --reference-sigma-mv $(REFERENCE_SIGMA) --drift-corner $(DRIFT_CORNER) \
+	  > build/yield/record.txt || status=1; \
 	cat build/yield/record.txt; \
 	exit $$status
 

@@ -14,8 +14,10 @@ Vsn sn 0 dc {vcm_in} ac 0.5 180
 Rsp sp inp 1k
 Rsn sn inn 1k
 
+.include benches/trim_pins.inc
+
 * DEVICE AND ITS LOAD
-Xdut inp inn 0 0 0 dout vdd 0 haber_lume
+Xdut inp inn 0 0 0 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 haber_lume
 Xload sink dout vlogic 0 sg13g2_buf_1
 Cwire dout 0 20f
 

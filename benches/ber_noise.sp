@@ -36,16 +36,25 @@ Xg0 code0 b0 vlogic 0 sg13g2_buf_1
 Xg1 code1 b1 vlogic 0 sg13g2_buf_1
 Xg2 code2 b2 vlogic 0 sg13g2_buf_1
 
+.include benches/trim_pins.inc
+
 * DEVICE AND ITS LOAD
-Xdut inp inn code0 code1 code2 dout vdd 0 haber_lume
+Xdut inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 haber_lume
 Xload sink dout vlogic 0 sg13g2_buf_1
 Cwire dout 0 20f
 
 .control
 * chain gain, inp,inn to op,on
+* The gain is taken with cal low, since with cal high the input reaches neither
+* side. The noise run then goes back to the run's own cal level.
+op
+let cal_level = v(cal)
+set cal_level = $&cal_level
+alter Vcal dc = 0
 ac lin 1 1k 1k
 let chain_gain = abs(v(xdut.op) - v(xdut.on)) / abs(v(inp) - v(inn))
 echo "chain_gain = $&chain_gain"
+alter Vcal dc = $cal_level
 
 * noise density with every device's share
 noise v(xdut.op, xdut.on) vsp dec 20 1k 1g 1

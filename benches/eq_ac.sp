@@ -34,8 +34,10 @@ Xg2 code2 b2 vlogic 0 sg13g2_buf_1
 * FOLLOWER OUTPUT PROBE
 Irout 0 xdut.ap dc 0 ac 0
 
+.include benches/trim_pins.inc
+
 * DEVICE AND ITS LOAD
-Xdut inp inn code0 code1 code2 dout vdd 0 haber_lume
+Xdut inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 haber_lume
 Xload sink dout vlogic 0 sg13g2_buf_1
 Cwire dout 0 20f
 

@@ -19,12 +19,14 @@ haber-lume input common-mode headroom of the Gm units and the slicer preamp
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
+.include benches/trim_pins.inc
+
 * CHAIN AT ITS OPERATING POINT
 Vsp sp 0 {vcm_in}
 Vsn sn 0 {vcm_in}
 Rsp sp inp 1k
 Rsn sn inn 1k
-Xdut inp inn 0 0 0 dout vdd 0 haber_lume
+Xdut inp inn 0 0 0 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 haber_lume
 Xload sink dout vlogic 0 sg13g2_buf_1
 Cwire dout 0 20f
 

@@ -1,4 +1,4 @@
-haber-lume loop gains: eqp,eqn common mode, gm2 array, post_amp output common mode
+haber-lume loop gains: eqp,eqn common mode, gm2 array, post_amp output common mode, trim_dac reference
 * The chain is rebuilt here from the inner subcircuits with every loop open at
 * one point, in two identical copies: voltage injection in A, current injection
 * in B (Middlebrook's double injection). One loop is excited at a time and the
@@ -19,9 +19,13 @@ haber-lume loop gains: eqp,eqn common mode, gm2 array, post_amp output common mo
 
 * CHAIN WITH ITS LOOPS OPEN
 * vcmo is the Gm-C lead CMFB output and vcmi the units' CM input; eqpi,eqni are the
-* gm2 gates; ctlo is the post_amp CMFB output and ctli its sink gates.
-.subckt chain_open inp inn code0 code1 code2 vcmo vcmi eqpi eqni eqp eqn ctlo ctli vdd vss
-Xbuffer inp inn ap an ib_sf vdd vss sf_buffer
+* gm2 gates; ctlo is the post_amp CMFB output and ctli its sink gates; trefo and
+* trefi are node a and XM2's gate of a trim_dac reference rebuilt from the
+* schematic's trim_reference. It hangs on ib_amp beside the closed trim_dac,
+* which loads op,on at code 0. Its c carries XM3 alone: the binary sources'
+* gates there moved the margin by 0.1 degree.
+.subckt chain_open inp inn code0 code1 code2 vcmo vcmi eqpi eqni eqp eqn ctlo ctli trefo trefi vdd vss
+Xbuffer gp gn ap an ib_sf vdd vss sf_buffer
 Xbank ap an eqp eqn code0 code1 code2 vdd vss cap_bank
 Xbias ib_sf ib_amp ib_slc vbp vbnf vcp vcn vref vdd vss bias_gen
 Xcmfb eqp eqn vref vcmo vbp vdd vss gm_cmfb
@@ -48,6 +52,9 @@ Xampcmfb op on ref ctlo ib_amp vdd vss post_amp_cmfb
 Xslicer op on dout ib_slc vdd vss slicer
 Xload sink dout vdd vss sg13g2_buf_1
 Cwire dout vss 20f
+Xcal inp inn vss gp gn vdd vss cal_mux
+Xtrim op on vss vss vss vss vss vss vss vss ib_amp vdd vss trim_dac
+Xtref trefo trefi tref_c ib_amp vdd vss trim_reference
 .ends chain_open
 
 * An idle, unpowered gm_core makes the netlister load the file that holds its inner subcircuits.
@@ -73,14 +80,15 @@ Xg1 code1 b1 vdd 0 sg13g2_buf_1
 Xg2 code2 b2 vdd 0 sg13g2_buf_1
 
 * COPY A: VOLTAGE INJECTION
-Xa inp inn code0 code1 code2 vcmoa vcmia eqpia eqnia eqpa eqna ctloa ctlia vdd 0 chain_open
+Xa inp inn code0 code1 code2 vcmoa vcmia eqpia eqnia eqpa eqna ctloa ctlia trefoa trefia vdd 0 chain_open
 Vcmv vcmia vcmoa dc 0 ac 0
 Vdpv eqpia eqpa dc 0 ac 0
 Vdnv eqnia eqna dc 0 ac 0
 Vctv ctlia ctloa dc 0 ac 0
+Vtrv trefia trefoa dc 0 ac 0
 
 * COPY B: CURRENT INJECTION
-Xb inp inn code0 code1 code2 vcmob vcmib eqpib eqnib eqpb eqnb ctlob ctlib vdd 0 chain_open
+Xb inp inn code0 code1 code2 vcmob vcmib eqpib eqnib eqpb eqnb ctlob ctlib trefob trefib vdd 0 chain_open
 Vcmi vcmib vcmob dc 0
 Icmi 0 vcmib dc 0 ac 0
 Vdpi eqpib eqpb dc 0
@@ -89,9 +97,11 @@ Idpi 0 eqpib dc 0 ac 0
 Idni 0 eqnib dc 0 ac 0
 Vcti ctlib ctlob dc 0
 Icti 0 ctlib dc 0 ac 0
+Vtri trefib trefob dc 0
+Itri 0 trefib dc 0 ac 0
 
 .control
-echo "netlist: gm_core rebuilt here from its schematic subcircuits, never the extracted layout"
+echo "netlist: gm_core rebuilt here from its schematic subcircuits, never the extracted layout; trim_dac reference rebuilt from its schematic subcircuit"
 foreach level 0 7
   alterparam code = $level
   reset
@@ -154,6 +164,30 @@ foreach level 0 7
     echo "phase_margin_deg = $&phase_margin_deg"
     alter vctv acmag=0
     alter icti acmag=0
+end
+
+* TRIM_DAC REFERENCE
+* Run once, at the last code: the loop sits on ib_amp and sees no Gm-C node.
+alter vtrv acmag=1
+alter itri acmag=1
+ac dec 40 1e4 3e9
+let tv = -v(trefoa)/v(trefia)
+let ia = -i(vtri)
+let ti = -ia/(ia+1)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let cross_hz = -1
+meas ac cross_hz when loop_db=0
+if cross_hz > 0
+  meas ac cross_deg find loop_deg at=cross_hz
+  let phase_margin_deg = 180 + cross_deg
+  echo "trim_dac reference loop: crossover $&cross_hz Hz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  * A reference loop without a crossover in the sweep is broken, so the row must fail.
+  echo "trim_dac reference loop: no crossover below 3 GHz"
+  echo "phase_margin_deg = 0"
 end
 .endc
 .end

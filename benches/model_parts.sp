@@ -51,6 +51,9 @@ Vhp heqp 0 dc 0 ac 0
 Vhn heqn 0 dc 0 ac 0
 Xhold hap han heqp heqn hcode0 hcode1 hcode2 vdd 0 cap_bank
 
+* TRIM_DAC AT CODE 0
+Xtrim op on 0 0 0 0 0 0 0 0 ib_amp vdd 0 trim_dac
+
 .control
 let flow = 100e3
 

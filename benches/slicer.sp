@@ -33,6 +33,9 @@ Xslicer op on dout sbias vdd vss slicer
 Xload z dout vdd vss sg13g2_buf_1
 Xwire dout vss cparasitic c=20f
 
+* TRIM_DAC AT CODE 0
+Xtrim op on vss vss vss vss vss vss vss vss pbias vdd vss trim_dac
+
 .control
 save v(op) v(on) v(dout) v(vdd) v(xslicer.out)
 

@@ -1,4 +1,4 @@
-haber-lume start-up: bias current, eqp,eqn and op,on common modes after a supply ramp
+haber-lume start-up: bias current, eqp,eqn and op,on common modes and trim_dac reference after a supply ramp
 .param tramp=1u
 
 * SCHEMATIC SUBCIRCUITS OF GM_CORE
@@ -28,14 +28,16 @@ Xgm2l eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
 
 * CHAIN AROUND A CORE
 * The bias current is read as the current into sf_buffer's ibias pin, through
-* a 0 V source between the sense ports.
+* a 0 V source between the sense ports. cal and the trim code sit at 0.
 .subckt chain_nostart inp inn sense_in sense_out dout vdd vss
-Xbuffer inp inn ap an sense_out vdd vss sf_buffer
+Xbuffer gp gn ap an sense_out vdd vss sf_buffer
 Xg0 code vss vdd vss sg13g2_buf_1
 Xbank ap an eqp eqn code code code vdd vss cap_bank
 Xcore ap an eqp eqn sense_in ib_amp ib_slc vdd vss core_nostart
 Xamp eqp eqn op on ib_amp vdd vss post_amp
 Xslicer op on dout ib_slc vdd vss slicer
+Xcal inp inn vss gp gn vdd vss cal_mux
+Xtrim op on vss vss vss vss vss vss vss vss ib_amp vdd vss trim_dac
 .ends chain_nostart
 
 * RAMPED CHAIN
@@ -43,7 +45,7 @@ Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vin vin 0 {vcm_in}
 Rinp vin inp 1k
 Rinn vin inn 1k
-Xbuffer inp inn ap an sfm vdd 0 sf_buffer
+Xbuffer gp gn ap an sfm vdd 0 sf_buffer
 Vsf ib_sf sfm 0
 Xg0 code 0 vdd 0 sg13g2_buf_1
 Xbank ap an eqp eqn code code code vdd 0 cap_bank
@@ -52,6 +54,8 @@ Xamp eqp eqn op on ib_amp vdd 0 post_amp
 Xslicer op on dout ib_slc vdd 0 slicer
 Xload sink dout vdd 0 sg13g2_buf_1
 Cwire dout 0 20f
+Xcal inp inn 0 gp gn vdd 0 cal_mux
+Xtrim op on 0 0 0 0 0 0 0 0 ib_amp vdd 0 trim_dac
 
 * REFERENCE
 * The nodeset steers the operating point away from the zero-current state,
@@ -68,7 +72,7 @@ Cwirer doutr 0 20f
 
 .control
 echo "netlist: ramped chain with the listed gm_core (extracted once drawn), reference core rebuilt from its schematic subcircuits"
-save vdd eqp eqn op on xref.eqp xref.eqn xref.op xref.on vsf#branch vsfr#branch
+save vdd eqp eqn op on xref.eqp xref.eqn xref.op xref.on vsf#branch vsfr#branch xtrim.xref.b xref.xtrim.xref.b
 
 * SLOW AND FAST RAMPS
 foreach ramp 1u 100u
@@ -146,6 +150,27 @@ foreach ramp 1u 100u
     echo "settle_us = $&s"
   else
     echo "op,on common mode never settled, ramp $ramp"
+  end
+
+  * trim_dac reference current, 2% band
+  * XR carries the whole reference current, so v(b) stands for it.
+  let tref = v(xtrim.xref.b)
+  let trefr = v(xref.xtrim.xref.b)
+  let trefref = trefr[0]
+  let terr = abs(tref - trefref)/abs(trefref)
+  let ttrim = -1
+  meas tran ttrim when terr=0.02 cross=last
+  let tend = terr[length(terr)-1]
+  let tlast = tref[length(tref)-1]
+  echo "trim_dac reference, ramp $ramp: reference b at $&trefref V, ramped circuit ends at $&tlast V"
+  if tend < 0.02
+    let s = (ttrim - t90)*1e6
+    if s < 0
+      let s = 0
+    end
+    echo "settle_us = $&s"
+  else
+    echo "trim_dac reference never settled, ramp $ramp"
   end
 end
 .endc

@@ -12,6 +12,7 @@ from .measure import MeasureError
 from .noise import chain_noise, q_factor
 from .raw import RawError, read_raw
 from .spice import Setup, SpiceError
+from .trim import search
 
 CHANNEL_POLE = 5e6
 TEMPLATE = "benches/ber.sp"
@@ -36,6 +37,8 @@ def main(argv=None):
                         help="channel pole in Hz; the code whose zero lies nearest it is used")
     parser.add_argument("--code", type=int, choices=range(8),
                         help="run this code instead of the one whose zero lies nearest the pole")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="run the calibration search on the same die first and receive with its trim")
     args = parser.parse_args(argv)
     bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
     bit_time = 1 / bitrate
@@ -46,9 +49,12 @@ def main(argv=None):
         zeros = {code: fit_code(setup, code).zero_hz for code in range(8)}
         code = nearest_code(zeros, args.pole) if args.code is None else args.code
         noise = chain_noise(setup, code, args.pole)
+        found = search(setup) if args.calibrate else None
 
-        folder = setup.run("transient", TEMPLATE, {"code": code, "bitrate": bitrate, "fchan": args.pole,
-                                                   "tramp": args.ramp, "tdelay": delay})
+        params = {"code": code, "bitrate": bitrate, "fchan": args.pole, "tramp": args.ramp, "tdelay": delay}
+        if found:
+            params["trim"] = found.code
+        folder = setup.run("transient", TEMPLATE, params)
         plot = read_raw(folder / "ber.raw")[0]
         analysis = re.findall(r"Total analysis time \(seconds\) = (\S+)", (folder / "run.log").read_text())
         if len(analysis) != 1:
@@ -68,6 +74,14 @@ def main(argv=None):
         return 1
 
     print(f"code = {code}")
+    if found:
+        # the search's own figures, first untrimmed, then with its trim; op_first_bit_mv
+        # below must equal trimmed_first_bit_mv for the two runs to be one die
+        print(f"trim_code = {found.code}")
+        print(f"search_offset_mv = {found.offset_mv:.4f}")
+        print(f"search_first_bit_mv = {found.first_bit_mv:.4f}")
+        print(f"residual_mv = {found.residual_mv:.4f}")
+        print(f"trimmed_first_bit_mv = {found.trimmed_first_bit_mv:.4f}")
     print(f"zero_mhz = {zeros[code] / 1e6:.4f}")
     print(f"errors = {count.errors}")
     print(f"bits_right = {count.bits - count.errors}")

@@ -23,15 +23,23 @@ SUPPLY_PINS = {"vdd", "vss"}
 BIAS_LINES = {"vbp", "vbnf", "vbn", "vcm", "ibias", "ctl"}
 CASCODE_LINES = {"vcp", "vcn", "cas"}
 START_LINES = {"kick"}  # bias_start's detector, which sits at a rail once the core runs
+SWITCH_CELLS = {"cal_gate"}  # transmission gates, some held on or off by a rail
 ROLES = ("dummy", "diode", "self_cascode_bottom", "switch", "start_up", "cascode", "current_source", "signal_pair",
          "other")
-BLOCKS = ("sf_buffer", "cap_bank", "gm_core", "post_amp", "slicer")
+BLOCKS = ("sf_buffer", "cap_bank", "gm_core", "post_amp", "slicer", "cal_mux", "trim_dac")
 
 # AMP SET
 AMP_CORE = "post_amp_core"
 CM_CONTROL = "ctl"
 EXPORTS = ("sf", "amp", "slc")
-MIRROR_BLOCKS = ("sf_buffer", "slicer")
+
+# trim_dac's copy of ib_amp sets its reference loop's current, hence V_GS(XM1) and
+# the full scale through XR, and its binary sources set the trim current itself.
+# Both join: a source out of saturation moves the trim step with op,on's level,
+# and a code found at one level would not hold at another. At code 0 every source
+# runs into vss through its dump switch, whose gate sits at vss as an output
+# switch's does when on, so the review reads the margin they keep while trimming.
+MIRROR_BLOCKS = ("sf_buffer", "slicer", "trim_dac")
 
 EXTRACTED_PREFIX = re.compile(r"^(x[a-z0-9]*_)+")
 REVIEW_LINE = re.compile(r"^review (\S+)(.*)$")
@@ -233,9 +241,22 @@ def orient(device, voltages=None):
 
 def classify(devices, logic_nets, rails):
     """Role of each device by its nets; the devices come oriented."""
-    by_source = {}
+    by_source, by_channel = {}, {}
     for device in devices:
         by_source.setdefault(device.source.name, []).append(device)
+        for net in (device.drain.name, device.source.name):
+            by_channel.setdefault(net, []).append(device)
+    diodes = {(device.kind, device.gate.name, device.source.name) for device in devices
+              if device.gate.name == device.drain.name != device.source.name}
+
+    def is_switch(device):
+        return device.gate.name in logic_nets or bool(SWITCH_CELLS.intersection(device.cells))
+
+    def steered(device):
+        """A mirror of a diode whose drain meets only switches: a current-steering source."""
+        others = [other for other in by_channel[device.drain.name] if other is not device]
+        return ((device.kind, device.gate.name, device.source.name) in diodes
+                and device.drain.name not in rails and bool(others) and all(map(is_switch, others)))
 
     def role(device):
         if device.drain.name == device.source.name:
@@ -245,13 +266,13 @@ def classify(devices, logic_nets, rails):
         if any(other.gate.name == device.gate.name and other.drain.name != device.source.name
                for other in by_source.get(device.drain.name, ())):
             return "self_cascode_bottom"
-        if device.gate.name in logic_nets:
+        if is_switch(device):
             return "switch"
         if (device.drain.aliases | device.gate.aliases) & START_LINES:
             return "start_up"
         if device.gate.aliases & CASCODE_LINES:
             return "cascode"
-        if device.gate.aliases & BIAS_LINES:
+        if device.gate.aliases & BIAS_LINES or steered(device):
             return "current_source"
         if device.source.name not in rails and any(
                 other.block == device.block and other.kind == device.kind and other.gate.name != device.gate.name
@@ -359,6 +380,10 @@ def amp_set(reviews):
         if keep:
             members.append(item)
     check_amp_set(members)
+    present = {item.device.block for item in reviews}
+    for block in MIRROR_BLOCKS:
+        if block in present and not any(item.device.block == block for item in members):
+            raise ReviewError(f"{block} shows no current source")
     return members
 
 

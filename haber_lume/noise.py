@@ -102,9 +102,13 @@ def check_loads(noise):
     return noise
 
 
-def chain_noise(setup, code, pole):
-    """Noise of the chain at one code behind the channel, its loads checked."""
-    folder = setup.run("noise", TEMPLATE, {"code": code, "fchan": pole})
+def chain_noise(setup, code, pole, cal=0):
+    """Noise of the chain at one code behind the channel, its loads checked.
+
+    With cal high the output noise is that of the shorted input, and the gain
+    that refers it to the input is still taken with cal low.
+    """
+    folder = setup.run("noise_cal" if cal else "noise", TEMPLATE, {"code": code, "fchan": pole, "cal": cal})
     return check_loads(read_noise(folder))
 
 

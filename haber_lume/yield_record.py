@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+PAIRING_MV = 0.01  # op,on of one die in two benches agrees to the last printed digits
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SEED = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
 
@@ -87,15 +88,92 @@ def offset_samples(folder, corners, samples):
     return table
 
 
-def ber_runs(folder, corners, key_of):
+BER_FIGURES = ("errors", "bits_right", "eye_height_mv", "code")
+CALIBRATED_FIGURES = BER_FIGURES + ("trim_code", "residual_mv", "search_first_bit_mv", "trimmed_first_bit_mv",
+                                    "op_first_bit_mv")
+DRIFT_FIGURES = ("offset_mv", "op_first_bit_mv", "trim_code", "residual_mv", "residual_mv_at_minus40c",
+                 "residual_mv_at_105c")
+
+
+def ber_runs(folder, corners, key_of, bench="ber", names=BER_FIGURES):
     table = {}
-    for run, corner, params, sample in runs(folder, "ber", corners).values():
+    for run, corner, params, sample in runs(folder, bench, corners).values():
         found = figures(run / "command.log")
-        entry = {name: figure(found, name, run) for name in ("errors", "bits_right", "eye_height_mv", "code")}
-        entry["op_first_bit_mv"] = found.get("op_first_bit_mv")
+        entry = {name: figure(found, name, run) for name in names}
+        entry.setdefault("op_first_bit_mv", found.get("op_first_bit_mv"))
         entry["seed"] = seed(run / "header.spice")
         table[key_of(corner, params, sample)] = entry
     return table
+
+
+def paired(sample, where, first, second, name):
+    """The two benches' figures of one die, refused unless they agree."""
+    if abs(first - second) > PAIRING_MV:
+        raise RecordError(f"{where} sample {sample}: {name} {first:.4f} and {second:.4f} mV are not one die")
+    return abs(first - second)
+
+
+def sigma(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.std(values, ddof=1)) if len(values) > 1 else float("nan")
+
+
+def calibrated(folder, corners, samples, offsets, bers):
+    """Errors before and after calibration on the same seeds, with the search's trim and residual."""
+    lines = []
+    after = ber_runs(folder, corners, lambda corner, params, sample: (corner, sample), "ber_cal", CALIBRATED_FIGURES)
+    worst = 0.0
+    for corner in corners:
+        lines.append(f"ber at {corner} before and after calibration, the same seeds")
+        lines.append("sample  seed  offset_mv  trim_code  residual_mv  errors_before  errors_after  "
+                     "eye_before_mv  eye_after_mv")
+        for sample in range(1, samples + 1):
+            if (corner, sample) not in after:
+                raise RecordError(f"ber_cal {corner} sample {sample} is missing")
+            cal, ber, offset = after[corner, sample], bers[corner, sample], offsets[corner, sample]
+            if cal["seed"] != offset["seed"]:
+                raise RecordError(f"{corner} sample {sample}: seed {cal['seed']} in ber_cal, {offset['seed']} in offset")
+            worst = max(worst,
+                        paired(sample, corner, cal["search_first_bit_mv"], offset["op_first_bit_mv"], "untrimmed op,on"),
+                        paired(sample, corner, cal["op_first_bit_mv"], cal["trimmed_first_bit_mv"], "trimmed op,on"))
+            lines.append(f"{sample:6d}  {cal['seed']:4d}  {offset['offset_mv']:9.2f}  {cal['trim_code']:9.0f}  "
+                         f"{cal['residual_mv']:11.3f}  {ber['errors']:13.0f}  {cal['errors']:12.0f}  "
+                         f"{ber['eye_height_mv']:13.1f}  {cal['eye_height_mv']:12.1f}")
+        numbers = range(1, samples + 1)
+        before_failed = sum(bers[corner, sample]["errors"] > 0 for sample in numbers)
+        after_failed = sum(after[corner, sample]["errors"] > 0 for sample in numbers)
+        residuals = [after[corner, sample]["residual_mv"] for sample in numbers]
+        lines.append(f"{corner}: {before_failed} of {samples} samples make errors before calibration, "
+                     f"{after_failed} after; residual sigma {sigma(residuals):.3f} mV (n - 1), "
+                     f"largest {max(abs(value) for value in residuals):.3f} mV")
+        lines.append("")
+    lines.append(f"pairing: the search and ber_cal agree with offset and with each other within {worst:.4f} mV")
+    lines.append("")
+    return lines
+
+
+def drift_record(folder, corner, samples, offsets):
+    """Residual after calibration at 27 C, read again at -40 and 105 C with the same trim."""
+    runs_found = ber_runs(folder, [corner], lambda corner, params, sample: sample, "trim_drift", DRIFT_FIGURES)
+    lines = [f"calibrated at {corner} (27 C), residual with the same trim at -40 and 105 C",
+             "sample  seed  offset_mv  trim_code  residual_27c_mv  residual_minus40c_mv  residual_105c_mv"]
+    worst = 0.0
+    for sample in range(1, samples + 1):
+        if sample not in runs_found:
+            raise RecordError(f"trim_drift {corner} sample {sample} is missing")
+        run = runs_found[sample]
+        worst = max(worst, paired(sample, corner, run["op_first_bit_mv"], offsets[corner, sample]["op_first_bit_mv"],
+                                  "untrimmed op,on"))
+        lines.append(f"{sample:6d}  {run['seed']:4d}  {run['offset_mv']:9.2f}  {run['trim_code']:9.0f}  "
+                     f"{run['residual_mv']:15.3f}  {run['residual_mv_at_minus40c']:20.3f}  "
+                     f"{run['residual_mv_at_105c']:16.3f}")
+    for name, label in (("residual_mv", "27 C"), ("residual_mv_at_minus40c", "-40 C"), ("residual_mv_at_105c", "105 C")):
+        values = [runs_found[sample][name] for sample in range(1, samples + 1)]
+        lines.append(f"{corner} at {label}: residual sigma {sigma(values):.3f} mV (n - 1), "
+                     f"largest {max(abs(value) for value in values):.3f} mV")
+    lines.append(f"pairing: trim_drift agrees with offset within {worst:.4f} mV")
+    lines.append("")
+    return lines
 
 
 def received_range(points):
@@ -130,7 +208,7 @@ def share_beyond(high, low, sigma):
     return upper + lower
 
 
-def record(folder, corners, samples, steps, reference_sigma_mv):
+def record(folder, corners, samples, steps, reference_sigma_mv, drift_corner=None):
     lines = ["gm_core extracted from its layout, the other blocks schematic with estimated wire loads.", ""]
     offsets = offset_samples(folder / "offset", corners, samples)
     nominal = {}
@@ -140,7 +218,8 @@ def record(folder, corners, samples, steps, reference_sigma_mv):
             raise RecordError(f"{run} is missing")
         nominal[corner] = figure(figures(run / "run.log"), "offset_mv", run)
     bers = ber_runs(folder / "ber", corners, lambda corner, params, sample: (corner, sample))
-    margin = ber_runs(folder / "margin", corners, lambda corner, params, sample: (corner, params.get("input_offset")))
+    margin = ber_runs(folder / "margin", corners,
+                      lambda corner, params, sample: (corner, params.get("input_offset"))) if steps else {}
 
     # MISMATCH SAMPLES
     worst_pair = 0.0
@@ -168,8 +247,15 @@ def record(folder, corners, samples, steps, reference_sigma_mv):
     lines.append(f"pairing: op,on at the first bit differs by at most {worst_pair:.4f} mV between ber and offset")
     lines.append("")
 
+    # CALIBRATED MODE
+    lines += calibrated(folder / "ber_cal", corners, samples, offsets, bers)
+    if drift_corner:
+        lines += drift_record(folder / "drift", drift_corner, samples, offsets)
+
     # STATIC OFFSET ON THE NOMINAL CHAIN
-    for corner in corners:
+    if not steps:
+        lines += ["static offset steps: not run (INPUT_OFFSETS empty)", ""]
+    for corner in corners if steps else ():
         if (corner, None) not in bers:
             raise RecordError(f"nominal ber at {corner} is missing")
         points = {0.0: bers[corner, None]["errors"]}
@@ -212,10 +298,14 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--input-offsets", required=True, help="the steps given to --at input_offset, in volts")
     parser.add_argument("--reference-sigma-mv", type=float, default=13.0, help="offset_sigma of the last signoff run")
+    parser.add_argument("--drift-corner", help="corner of the drift runs, one of the corners")
     args = parser.parse_args(argv)
     try:
-        steps = [float(value) for value in args.input_offsets.split(",")]
-        print(record(args.folder, args.corners.split(","), args.samples, steps, args.reference_sigma_mv))
+        steps = [float(value) for value in args.input_offsets.split(",") if value]
+        corners = args.corners.split(",")
+        if args.drift_corner and args.drift_corner not in corners:
+            raise RecordError(f"the drift corner {args.drift_corner} is not one of {corners}")
+        print(record(args.folder, corners, args.samples, steps, args.reference_sigma_mv, args.drift_corner))
     except (RecordError, OSError, ValueError) as error:
         print(f"yield_record: {error}", file=sys.stderr)
         return 1

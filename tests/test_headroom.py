@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -199,3 +200,107 @@ def test_amp_set_lacking_a_member_raises(circuit, left_out):
 def test_empty_amp_set_raises():
     with pytest.raises(ReviewError):
         check_amp_set([])
+
+
+# CAL_MUX AND TRIM_DAC
+TRIMMED_CELLS = """* Small chain with a calibration mux and a trim DAC
+.include {cases}/headroom_cells.spice
+
+.subckt cal_mux inp inn cal gp gn vdd vss
+Xinv calb cal vdd vss sg13g2_inv_1
+Xpass inp gp vdd vss vdd vss cal_gate
+Xdummy inn gp vss vdd vdd vss cal_gate
+.ends cal_mux
+
+.subckt cal_gate a b on off vdd vss
+XMn a on b vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMp a off b vdd sg13_lv_pmos w=48u l=0.13u ng=12
+.ends cal_gate
+
+.subckt trim_dac op on trim_sign trim0 ibias vdd vss
+Xref a a c ibias vdd vss trim_reference
+Xis signb trim_sign vdd vss sg13g2_inv_1
+Xp0 opsel0 trim0 trim_sign vdd vss sg13g2_nand2_1
+Xn0 onsel0 trim0 signb vdd vss sg13g2_nand2_1
+XS0 s0 c vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+XP0 op opsel0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN0 on onsel0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XD0 vss trim0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+.ends trim_dac
+
+.subckt trim_reference a ai c ibias vdd vss
+XM0 a ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XM1 a b vss vss sg13_lv_nmos w=2u l=2u ng=1
+XM2 c ai b vss sg13_lv_nmos w=4u l=0.5u ng=1
+XR b vss vss rppd w=0.5u l=100u b=0
+XCc a vss cap_cmim w=8u l=8u
+XM3 c c vdd vdd sg13_lv_pmos w=32u l=10u ng=64
+.ends trim_reference
+
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+XN1 net1 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XN0 Y A net1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+.ends sg13g2_nand2_1
+
+.subckt haber_lume inp code0 cal trim_sign trim0 vdd vss
+Xbuffer gp ap ib_sf vdd vss sf_buffer
+Xbank ap eqp code0 vdd vss cap_bank
+Xcore eqp ib_sf ib_amp ib_slc vdd vss gm_core
+Xamp eqp eqn op on ib_amp vdd vss post_amp
+Xslicer op on ib_slc vdd vss slicer
+Xcal inp inp cal gp gn vdd vss cal_mux
+Xtrim op on trim_sign trim0 ib_amp vdd vss trim_dac
+.ends haber_lume
+"""
+
+TRIMMED_BENCH = """Small chain with trim pins
+.include trimmed_cells.spice
+Vdd vdd 0 1.2
+Vin inp 0 0.9
+Vcal cal 0 0
+Vsign trim_sign 0 0
+Vt0 trim0 0 0
+Xdut inp 0 cal trim_sign trim0 vdd 0 haber_lume
+"""
+
+
+@pytest.fixture(scope="module")
+def trimmed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trimmed")
+    (folder / "trimmed_cells.spice").write_text(TRIMMED_CELLS.format(cases=CASES.resolve()))
+    (folder / "trimmed_bench.sp").write_text(TRIMMED_BENCH)
+    subckts, top = read_design(folder / "trimmed_cells.spice", folder / "trimmed_bench.sp")
+    circuit = flatten(subckts, top)
+    return review_devices(circuit, operating_values(circuit.devices))
+
+
+@pytest.mark.parametrize("path, role", [
+    ("xdut.xcal.xpass.xmn", "switch"),
+    ("xdut.xcal.xpass.xmp", "switch"),
+    ("xdut.xcal.xdummy.xmn", "switch"),
+    ("xdut.xtrim.xref.xm0", "current_source"),
+    ("xdut.xtrim.xref.xm1", "other"),
+    ("xdut.xtrim.xref.xm2", "other"),
+    ("xdut.xtrim.xref.xm3", "diode"),
+    ("xdut.xtrim.xs0", "current_source"),
+    ("xdut.xtrim.xp0", "switch"),
+    ("xdut.xtrim.xn0", "switch"),
+    ("xdut.xtrim.xd0", "switch"),
+])
+def test_trimmed_role(trimmed, path, role):
+    assert {item.device.path: item.role for item in trimmed}[path] == role
+
+
+def test_trim_dac_sources_join_the_amp_set(trimmed):
+    members = {item.device.path for item in amp_set(trimmed)}
+    assert {"xdut.xtrim.xref.xm0", "xdut.xtrim.xs0"} <= members
+    assert not members & {"xdut.xtrim.xref.xm1", "xdut.xtrim.xref.xm2", "xdut.xtrim.xref.xm3", "xdut.xtrim.xp0"}
+    assert not any(".xcal." in path for path in members)
+
+
+def test_trim_dac_without_sources_raises(trimmed):
+    others = [replace(item, role="other") if item.device.block == "trim_dac" else item for item in trimmed]
+    with pytest.raises(ReviewError, match="trim_dac"):
+        amp_set(others)

@@ -2,7 +2,15 @@ import math
 
 import pytest
 
-from haber_lume.yield_record import RecordError, ber_runs, figures, received_range, share_beyond, split_folder
+from haber_lume.yield_record import (
+    RecordError,
+    ber_runs,
+    calibrated,
+    figures,
+    received_range,
+    share_beyond,
+    split_folder,
+)
 
 CORNERS = ["tt", "ff_cold"]
 
@@ -63,3 +71,44 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     table = ber_runs(tmp_path, CORNERS, lambda corner, params, sample: (corner, sample))
     assert table["tt", 1]["errors"] == 3 and table["tt", 1]["seed"] == 1
     assert figures(run / "command.log")["bits_right"] == 124
+
+
+def write_run(base, name, seed_number, text):
+    run = base / name
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text(f".option seed={seed_number} method=gear\n")
+    (run / "command.log").write_text(text)
+
+
+def calibrated_case(tmp_path, trimmed_first_bit):
+    base = tmp_path / "spec" / "ber_cal"
+    write_run(base, "tt_sample_1", 1, "code = 0\nerrors = 0\nbits_right = 127\neye_height_mv = 55\ntrim_code = 25\n"
+              "residual_mv = -0.4\nsearch_first_bit_mv = -20.5\n"
+              f"trimmed_first_bit_mv = {trimmed_first_bit}\nop_first_bit_mv = -41.44\n")
+    write_run(base, "tt_sample_2", 2, "code = 0\nerrors = 0\nbits_right = 127\neye_height_mv = 60\ntrim_code = -1\n"
+              "residual_mv = 0.6\nsearch_first_bit_mv = -38.4\n"
+              "trimmed_first_bit_mv = -37.5\nop_first_bit_mv = -37.5\n")
+    offsets = {("tt", 1): {"offset_mv": -28.3, "op_first_bit_mv": -20.5, "seed": 1},
+               ("tt", 2): {"offset_mv": 1.2, "op_first_bit_mv": -38.4, "seed": 2}}
+    bers = {("tt", 1): {"errors": 32, "eye_height_mv": 20.0}, ("tt", 2): {"errors": 0, "eye_height_mv": 58.0}}
+    return offsets, bers
+
+
+def test_calibrated_counts_samples_before_and_after(tmp_path):
+    offsets, bers = calibrated_case(tmp_path, -41.44)
+    lines = calibrated(tmp_path, ["tt"], 2, offsets, bers)
+    summary = [line for line in lines if line.startswith("tt:")]
+    assert summary and "1 of 2 samples make errors before calibration, 0 after" in summary[0]
+    assert "residual sigma 0.707 mV" in summary[0]
+
+
+def test_calibrated_refuses_another_die(tmp_path):
+    offsets, bers = calibrated_case(tmp_path, -40.0)
+    with pytest.raises(RecordError, match="not one die"):
+        calibrated(tmp_path, ["tt"], 2, offsets, bers)
+
+
+def test_calibrated_refuses_a_missing_sample(tmp_path):
+    offsets, bers = calibrated_case(tmp_path, -41.44)
+    with pytest.raises(RecordError, match="sample 3 is missing"):
+        calibrated(tmp_path, ["tt"], 3, offsets, bers)

@@ -1,0 +1,103 @@
+haber-lume calibration search, whole chain at DC
+* The trim driver runs this deck on one die: the untrimmed trip point, the
+* successive-approximation search with the input shorted, then the trip point
+* again with the found trim and the input connected. With drift set it then
+* reads the residual at -40 and 105 C as well.
+
+.param code=0 drift=0
+.param rsource=50 rchannel=950
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+.include circuits/haber_lume.spice
+.include benches/trim_pins.inc
+.include benches/dc_chain.inc
+
+* DRIFT SWITCH
+Vdrift drift 0 {drift}
+
+.control
+* UNTRIMMED OFFSET
+dc Vdiff -0.1 0.1 0.0002
+let trip_level = v(dout) - v(vdd)/2
+let out_diff = v(xdut.op) - v(xdut.on)
+let vtrip = 1
+meas dc vtrip when trip_level=0 cross=1
+if abs(vtrip) lt 0.1
+  let offset_mv = 1000 * vtrip
+  echo "offset_mv = $&offset_mv"
+end
+* op,on with the ber bench's first bit at the input, as offset.sp prints it
+meas dc op_first_bit find out_diff at=-0.05
+let op_first_bit_mv = 1000 * op_first_bit
+echo "op_first_bit_mv = $&op_first_bit_mv"
+let supply = v(vdd)[0]
+set level = $&supply
+
+* SIGN FROM TRIM ZERO
+* A high dout with the input shorted means a negative trip point, which the
+* positive codes move up.
+alter Vcal dc = $level
+op
+let dout_high = v(dout) gt v(vdd)/2
+set first = $&dout_high
+set sign = 1
+if $first = 0
+  alter Vtsign dc = $level
+  set sign = -1
+end
+
+* MAGNITUDE FROM THE MSB
+* A bit stays set while dout keeps the sign decision's level.
+set magnitude = 0
+foreach bit 6 5 4 3 2 1 0
+  alter Vt$bit dc = $level
+  op
+  let dout_high = v(dout) gt v(vdd)/2
+  if dout_high = $first
+    let sum = $magnitude + 2^$bit
+    set magnitude = $&sum
+  else
+    alter Vt$bit dc = 0
+  end
+end
+let trim_code = $sign * $magnitude
+echo "trim_code = $&trim_code"
+
+* RESIDUAL
+* Read as the untrimmed offset, on a finer and narrower sweep.
+alter Vcal dc = 0
+dc Vdiff -0.008 0.008 0.00004
+let trip_level = v(dout) - v(vdd)/2
+let vtrip = 1
+meas dc vtrip when trip_level=0 cross=1
+if abs(vtrip) lt 0.008
+  let residual_mv = 1000 * vtrip
+  echo "residual_mv = $&residual_mv"
+end
+
+* FIRST BIT WITH THE TRIM
+* ber prints the same figure at the start of its transient, which shows that
+* a calibrated ber run drew this die.
+alter Vdiff dc = -0.05
+op
+let trimmed_first_bit_mv = 1000 * (v(xdut.op) - v(xdut.on))
+echo "trimmed_first_bit_mv = $&trimmed_first_bit_mv"
+
+* DRIFT RECORD
+* With drift set, the residual is read again at each temperature with the trim
+* found above, so no reset may come between them.
+if v(drift) gt 0.5
+  foreach temperature -40 105
+    option temp = $temperature
+    dc Vdiff -0.03 0.03 0.0001
+    let trip_level = v(dout) - v(vdd)/2
+    let vtrip = 1
+    meas dc vtrip when trip_level=0 cross=1
+    if abs(vtrip) lt 0.03
+      let residual_mv = 1000 * vtrip
+      echo "residual $temperature $&residual_mv"
+    end
+  end
+end
+.endc
+.end
