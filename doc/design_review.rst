@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan and worked failing cases through it by hand. A
 second reading of the plan later added two cases on the benches, and a review
 of the first landed chain added three more (12 to 14). Reviews of the drawn
-core and of the plan for the modes beyond the specification added 15 to 28,
-of which the table keeps those that concern the chain as it stands. The table
+core and of the plan for the modes beyond the specification added 15 to 28.
+The table keeps those that concern the chain and its calibrated mode as they
+stand, and those that the controller will cover are marked open. The table
 keeps every finding, what the design does about it and which test or run in
 this project shows it. "Open" means the run exists but the row is not met yet,
 and the reason stands in ``signoff/pending``.
@@ -192,6 +193,50 @@ and the reason stands in ``signoff/pending``.
        ff_hot, outside CI: 62.6 and 55.0 mV against 45.6 and 44.4 mV with
        code 0, recorded in ``doc/code_map.rst``. Open: the controller's rows
        are pending.
+   * - 17
+     - A trim range sized for calibration alone (+/-60 mV) leaves training's
+       eye search nothing on one side for a die calibrated near full scale,
+       and an unsaturated sum could wrap to a small code.
+     - serious
+     - trim_dac's full scale is at least +/-110 mV at every corner (60 mV
+       for calibration plus the +/-48 mV window of training). It is sign and
+       magnitude, so a code cannot wrap, and it saturates at +/-127. The
+       clamped-edge flag belongs to the controller.
+     - ``trim`` prints ``range_mv`` at every corner (row ``trim_range``, at
+       least 110 mV): 122.0 mV at ff_cold to 150.7 mV at ss_cold. The full
+       scale is op,on's shift over the small-signal gain, because gm1 limits
+       the lead's output before the trip point reaches the end codes (note
+       *The trip point leaves the input range near the trim's end codes*).
+       Open: the controller bench's die at +/-60 mV and ``training`` on the
+       model with that offset come with the controller.
+   * - 18
+     - A trim unit current copied from the constant-gm bias follows I/gm of
+       the post_amp pair, x1.3 from 27 to 105 C, while a threshold offset
+       barely moves, so a die calibrated at 27 C is over-corrected by 11 to
+       18 mV at 105 C.
+     - serious
+     - The unit current is V_GS/R: a bias copy sets the V_GS of an NMOS
+       diode, and a local loop forces it across an rppd of the loads' type.
+       The copy's rise with temperature and the threshold's fall leave the
+       step within a few percent.
+     - Row ``trim_tempco`` (at most 10%, from -40 to 105 C at tt): 3.87%.
+       ``make yield`` calibrates 20 seeds at 27 C and reads the residual at
+       -40 and 105 C with the same trim (``doc/yield.rst``).
+   * - 19
+     - Each search decision is one sample of a noisy slicer. The input noise
+       (2.3 mV rms at tt) is about two steps, so the silicon residual is
+       about one noise sigma, while a noiseless simulation shows only the
+       quantization and passes a 1 mV row.
+     - serious
+     - Each decision is the majority of 16 dout samples. ``trim`` prints the
+       quantization residual of the search and, beside it, the input noise
+       with cal high from its own ``.noise`` run and what a 16-sample vote
+       leaves of it, both marked as estimates.
+     - Row ``cal_residual`` (sigma of 30 samples at tt, at most 1 mV):
+       0.62 mV, quantization only. ``trim`` prints ``cal_noise_mv`` 1.91 to
+       2.64 mV and ``vote_noise_mv`` 0.60 to 0.83 mV over the corners
+       (estimates). Open: the controller bench's noisy case and ``cal_loop``
+       with a seeded noise source come with the controller.
    * - 20
      - A fixed noise budget set against the ff_cold eye gives Q = 6.4 at the
        hot crossing, and nothing measured the noise.
@@ -203,8 +248,47 @@ and the reason stands in ``signoff/pending``.
      - Row ``q_factor`` (at least 7) at every corner in ``signoff run``:
        11.9 (ff_hot) to 21.5 (ss_cold). ``make crossings`` prints it at ss_hot_fast_rc and
        ff_cold_slow_rc (``doc/crossings.rst``), and the datasheet gives Q and
-       the error rate it extrapolates to at every corner. The cal_mux gate
-       budget comes with the calibrated mode. Done for the chain.
+       the error rate it extrapolates to at every corner. Each cal_mux gate
+       is at most 200 ohm (row ``cal_gate``): 106 ohm at worst, ss_cold.
+       Done for the chain.
+   * - 21
+     - With dout stuck low the PRBS7 checker loads seven zeros, predicts
+       zeros for ever and every code and trim "receives".
+     - serious
+     - Seven zeros never lock, and a counted period must hold exactly 64
+       ones.
+     - Open: the controller bench's stuck-high and stuck-low cases, which
+       must end in fail, come with the controller.
+   * - 22
+     - Training on the model at every channel and corner, several
+       transistor calibration seeds and the flow together would take 150 to
+       190 CPU-minutes of CI.
+     - minor
+     - CI runs the calibration search on 30 seeds at tt only, as DC
+       operating points, and the calibrated error counts and the drift are
+       ``make yield`` records.
+     - The CPU time of ``.ci/run`` is in the README. Open for the controller
+       and the loops closed through it.
+   * - 23
+     - Instances added ahead of the existing ones change which devices
+       mismatch sample k draws, so the offset and yield records would be
+       redrawn.
+     - minor
+     - ``Xcal`` and ``Xtrim`` come after every other instance in
+       ``haber_lume`` and in every deck that builds the chain.
+     - ``offset`` on the same 30 seeds at tt gave the same offset of every
+       sample within 0.1 uV with the two blocks in place, and offset_sigma
+       stayed 14.69 mV. ``trim`` prints ``op_first_bit_mv`` in every sample,
+       and ``make yield`` refuses a calibrated sample whose figure differs
+       from that of ``offset`` on the same seed. Done.
+   * - 24
+     - Each eye edge is floored to a step, so codes whose eyes differ by one
+       or two steps would fail a one-step bar.
+     - minor
+     - Ties within two steps go to the lower code, and the training row's
+       bar is two steps.
+     - Open: ``training`` (``eye_shortfall_lsb`` at most 2) comes with the
+       loops closed through the controller.
    * - 27
      - At ff_hot the post_amp pair and its cascodes leave saturation (pair
        -55 mV, cascode -37 mV below Vdsat), and its gain falls from 11.5 to

@@ -1,12 +1,13 @@
 # haber-lume
 
-haber-lume is the post-equalizer and data slicer of a visible-light receiver in IHP SG13G2. A white LED limits the TIA's differential output to a bandwidth between 0.7 and 5 MHz. haber-lume cancels that pole with a Gm-C lead whose zero is set by a 3-bit code, widens the bandwidth at least eightfold and slices the result into CMOS bits at 100 Mb/s, from -40 to 105 C on a 1.14 to 1.32 V supply. Every block is transistor level on sg13_lv MOS, rppd and cap_cmim.
+haber-lume is the post-equalizer and data slicer of a visible-light receiver in IHP SG13G2. A white LED limits the TIA's differential output to a bandwidth between 0.7 and 5 MHz. haber-lume cancels that pole with a Gm-C lead whose zero is set by a 3-bit code, widens the bandwidth at least eightfold and slices the result into CMOS bits at 100 Mb/s, from -40 to 105 C on a 1.14 to 1.32 V supply. A calibrated mode shorts the input and trims the chain's offset out with a 7-bit current DAC. Every block is transistor level on sg13_lv MOS, rppd and cap_cmim.
 
 ```
- inp,inn ──► sf_buffer ──ap,an──► lead: gm1 + Ca(code) + 12 x gm2 ──eqp,eqn──► post_amp ──op,on──► slicer ──► dout
-  0.9 V CM    NMOS followers        H(s) = (gm1 + sCa) / (gm2 + s(Ca + Cp))        gain ~10       preamp, gain stage,
-                                    zero gm1/Ca, pole gm2/(Ca + Cp)                                 push-pull, inverter
- code[2:0] ──► cap_bank (1.59 pF + k x 1.4 pF a side)
+ inp,inn ─► cal_mux ─gp,gn─► sf_buffer ─ap,an─► lead: gm1 + Ca(code) + 12 x gm2 ─eqp,eqn─► post_amp ─op,on─┬─► slicer ─► dout
+ 0.9 V CM   cal high:         NMOS followers     H(s) = (gm1 + sCa) / (gm2 + s(Ca + Cp))     gain ~10      │   preamp, gain stage,
+ cal ─────► both take inp                        zero gm1/Ca, pole gm2/(Ca + Cp)                           │   push-pull, inverter
+ code[2:0] ──► cap_bank (1.59 pF + k x 1.4 pF a side)                                                      │
+ trim_sign, trim[6:0] ──► trim_dac: sign and magnitude, about 0.1 uA a step into op or on ─────────────────┘
  gm_core: 13 gm_unit, eqp,eqn CMFB, constant-gm bias_gen with start-up; it biases every other block
 ```
 
