@@ -126,3 +126,146 @@ limits the lead's output long before the end codes (note *The trip point
 leaves the input range near the trim's end codes*). The planted fault
 ``trim_sign_reversed`` swaps trim_dac's output ports in a patched copy, and
 ``trim_range`` catches it with a negative full scale.
+
+Figures
+-------
+
+From the ``signoff run signoff/haber_lume.toml`` of ``.ci/run`` on a clean
+clone (commit 88033b9), gm_core extracted and the other blocks schematic. The
+block benches' figures are of the block alone. The residual is the sigma of
+30 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Step at the input (mV), at most 1.5
+     - 1.072
+     - 1.154
+     - 1.246
+     - 0.987
+     - 1.025
+   * - Full scale (mV), at least 110
+     - 133.1
+     - 143.2
+     - 150.7
+     - 122.0
+     - 123.9
+   * - Input noise with cal high (mV rms, estimate)
+     - 2.29
+     - 2.60
+     - 1.91
+     - 1.98
+     - 2.64
+   * - Left by a 16-sample vote (mV rms, estimate)
+     - 0.72
+     - 0.82
+     - 0.60
+     - 0.62
+     - 0.83
+   * - cal_mux gate, worst (ohm), at most 200
+     - 84.9
+     - 105.0
+     - 105.8
+     - 67.4
+     - 63.4
+   * - trim_dac load on op or on, codes 0 / +-127 (fF), at most 5
+     - 1.15 / 2.67
+     - 1.20 / 3.23
+     - 1.19 / 2.52
+     - 1.08 / 2.61
+     - 1.13 / 4.23
+   * - trim_dac supply (uA), at most 50
+     - 27.6
+     - 26.3
+     - 28.0
+     - 29.0
+     - 26.5
+   * - trim_dac smallest step (LSB), above 0
+     - 0.85
+     - 0.70
+     - 0.74
+     - 0.89
+     - 0.87
+
+At tt the step changes by 3.87% from 27 C to -40 and 105 C (1.114 and
+1.068 mV against 1.072 mV), against a 10% bar. The residual after the search
+is 0.674 mV sigma over 30 samples, against 1 mV. Over the same 30 samples the
+DAC's smallest step is 0.69 LSB at worst.
+
+Cost to the existing rows
+-------------------------
+
+Before is the ``.ci/run`` on commit 0726419, after is the run above. Neither
+block was run alone in the chain, so where a figure moves the table names the
+likelier cause from analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Row
+     - Before
+     - After
+     - Cause
+   * - eq_bandwidth, code 0
+     - 9.71x tt, 9.11x ff_cold worst
+     - 9.61x tt, 8.99x ff_cold worst
+     - cal_mux puts 163 to 274 fF on inp, which moves the bench's channel
+       pole below the code's zero
+   * - eq_bandwidth, code 7
+     - 10.79x tt
+     - 10.78x tt
+     -
+   * - zero_accuracy, eq_peaking
+     - 2.5 to 25.7%, 0 dB
+     - 2.5 to 25.7%, 0 dB
+     -
+   * - power (tt)
+     - 1.984 mW
+     - POWER_AFTER mW
+     - trim_dac's reference and sources, about 27 uA
+   * - slicer_delay, worst
+     - 1.821 ns, ss_hot
+     - 1.825 ns, ss_hot
+     - trim_dac's drains on op,on
+   * - cm_headroom, amp_headroom
+     - 106.5 mV, 60.4 mV
+     - 106.5 mV, 60.4 mV
+     -
+   * - stability, worst
+     - 77.8 deg, ff_cold
+     - 77.8 deg, ff_cold (trim reference 83.2 to 87.5 deg)
+     -
+   * - bias_startup, worst
+     - 3.64 us, ss_cold
+     - 3.64 us, ss_cold (trim reference 3.14 us at worst)
+     -
+   * - lead_step, cm_step, worst
+     - 3.7%, 0.3%
+     - 3.66%, 0.28%
+     -
+   * - q_factor
+     - 17.6 tt, 11.9 ff_hot
+     - Q_AFTER
+     - cal_mux's gates in the signal path, the trim's drains on op,on
+   * - model_agreement, worst
+     - 4.8%, ss_cold
+     - 4.9%, ss_cold
+     - trim_dac's load moves the post_amp's pole by about 3 MHz
+   * - offset_sigma, same 30 seeds
+     - 14.69 mV
+     - 14.69 mV, every sample within 0.1 uV
+     - the new instances come last
+
+The headroom rows are read at code 0. A large code with no offset to cancel
+takes amp_headroom below its bar (``headroom`` with ``--at trim``, scratch
+runs: the slicer's XMPT2 at -7 mV at ss_hot and the post_amp cascodes at
+23 mV at ff_hot, both at +/-127). On a calibrated die the trim cancels an
+offset, so op,on sits near balance, but the training search moves the trim by
+up to 48 mV around the calibrated code and will see part of that.

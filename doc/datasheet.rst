@@ -65,6 +65,18 @@ Pins
      - input
      - CMOS at vdd
      - Code bit 2, adds 5.6 pF to Ca on each side
+   * - cal
+     - input
+     - CMOS at vdd
+     - High: both follower gates take inp, so the chain sees zero difference
+   * - trim_sign
+     - input
+     - CMOS at vdd
+     - Sign of the trim code, high for a negative code (current into op)
+   * - trim0 to trim6
+     - input
+     - CMOS at vdd
+     - Magnitude of the trim code, trim6 the MSB, about 1.07 mV a step at the input (tt)
    * - dout
      - output
      - CMOS at vdd
@@ -115,6 +127,45 @@ selected. The nominal zero is 50 uS / (2 pi Ca):
 
 The zero is not trimmed. The fitted zeros at every corner are plotted under
 Equalizer response.
+
+Calibrated mode
+---------------
+
+The offset is trimmed in the foreground. With cal high, cal_mux connects both
+follower gates to inp, and a successive-approximation search sets the trim
+code from dout: the sign at code 0, then the magnitude from trim6 down, each
+bit kept while dout keeps the level of the sign decision. The code is held
+when cal falls. trim_dac sources about 0.1 uA a step into on for a positive
+code and into op for a negative one, so the code moves the chain's trip point
+up or down by about 1.07 mV a step at tt (0.99 to 1.25 mV over the corners),
+and it saturates at +/-127 (at least 122 mV at every corner). The step
+changes by 3.9% from -40 to 105 C at tt. Its rows are in the table below
+(``trim``, ``trim_dac`` and ``cal_mux`` benches), and the design is described
+in ``doc/calibrated_mode.rst``.
+
+The search leaves a residual below one step, 0.67 mV sigma over 30 seeds at
+tt from the sign-off run (quantization only, since devices are silent in a
+DC run). A search that votes 16 dout samples a decision is estimated to add
+0.60 to 0.83 mV of noise over the corners. Calibration should be repeated
+after a change of temperature of about 15 C. Calibrated at 27 C and read at
+-40 and 105 C with the same code, the residual reached 3.0 mV sigma and
+5.4 mV at worst over 20 seeds (``make yield``, ``doc/yield.rst``).
+
+.. list-table:: Bit errors under mismatch before and after calibration (``make yield``, 20 seeds a corner)
+   :header-rows: 1
+
+   * - Corner
+     - Dies with errors, untrimmed
+     - Dies with errors, calibrated
+     - Residual sigma (mV)
+   * - tt
+     - BEFORE_TT
+     - 0 of 20
+     - 0.675
+   * - ff_cold
+     - BEFORE_FF
+     - 0 of 20
+     - 0.604
 
 Operating conditions
 --------------------

@@ -158,6 +158,10 @@ and the reason stands in ``signoff/pending``.
        samples fails at each corner (seed 14, offset -44 and -42 mV), the
        nominal chain receives +/-30 mV at tt and +/-25 mV at ff_cold, and the
        13.0 mV sigma puts 2.1% and 5.5% of dies beyond those margins.
+       The calibrated mode is the fix. On the present design ``make yield``
+       runs ``ber`` again after the calibration search on the same 20 seeds:
+       no sample at either corner loses a bit after calibration, where seed
+       14 lost 32 bits untrimmed at ff_cold.
    * - 14
      - ``loops`` and the reference of ``startup`` rebuild gm_core from its
        subcircuits, so once the core is drawn they would still simulate its

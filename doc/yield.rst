@@ -13,6 +13,101 @@ Every figure in this note comes through ``signoff sim`` with gm_core as its
 extracted layout and the other blocks as schematics with estimated wire
 loads.
 
+The calibrated mode came later (``doc/calibrated_mode.rst``). Its record, in
+the next section, was made on the present design and supersedes the older
+figures where they differ. The sections after it keep the record made before
+the post_amp's headroom repairs and before cal_mux and trim_dac were added.
+
+Calibrated mode
+---------------
+
+``make yield`` now also runs the bench ``ber_cal`` on the same 20 seeds at tt
+and ff_cold. For each die it runs the calibration search of ``trim`` first
+(``benches/trim_search.sp``) and then the ``ber`` transient with the code that
+the search found. The two runs draw the same die, which the record checks.
+The search prints op,on with the first bit at the input untrimmed, which must
+equal ``offset``'s figure for the same seed, and with its trim, which must
+equal the first point of the ``ber`` transient. Both pairs agreed within
+0.0001 mV for all 40 samples. The bench ``trim_drift`` calibrates the 20 tt
+seeds at 27 C and then reads the residual again at -40 and 105 C in the same
+ngspice run, with the trim left as it was.
+
+The runs were made with the command lines of the target, with the machine
+shared with a ``.ci/run``. Under that load 12 of the 40 uncalibrated ``ber``
+runs (tt samples 11 to 20, ff_cold samples 1 and 2) passed signoff's
+20-minute time-out and printed nothing. They were rerun one by one in their
+own run folders, with the header, cells and environment that signoff had
+given them, by ``python3 -m haber_lume.ber``. The ``ber_cal`` runs at ff_cold
+came from a second ``signoff sim`` started with ``--corner ff_cold``, whose
+run folders were copied beside the tt ones before ``python3 -m
+haber_lume.yield_record build/yield --corners tt,ff_cold --samples 20
+--input-offsets= --reference-sigma-mv 14.69 --drift-corner tt`` wrote the
+record. The static offset steps were not run this time (``INPUT_OFFSETS``
+empty).
+
+Every figure here is from ``signoff sim``, gm_core as its extracted layout
+and the other blocks as schematics.
+
+.. list-table:: Errors before and after calibration, 20 seeds a corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Samples with errors before calibration
+     - BEFORE_TT
+     - BEFORE_FF
+   * - Samples with errors after calibration
+     - 0 of 20
+     - 0 of 20
+   * - Offset sigma of the 20 samples, untrimmed (mV)
+     - 15.19
+     - 15.39
+   * - Trim codes found
+     - -22 to 32
+     - -23 to 33
+   * - Residual after calibration, sigma (mV)
+     - 0.675
+     - 0.604
+   * - Largest residual (mV)
+     - 1.041
+     - 1.043
+
+Seed 14 is the die that fails untrimmed. At ff_cold its offset is -34.7 mV,
+it loses 32 of 127 bits, and with trim code 33 it receives all 127 with a
+48.6 mV eye at op,on. Calibration costs the other measured dies at most 2.1 mV
+of eye (seed 7 at tt, 62.5 to 60.4 mV), because a trim current into one output
+moves the post_amp's operating point. The residual is quantization only,
+since devices are silent in a DC run. ``trim`` estimates what noise adds to a
+search that votes 16 dout samples a decision, 0.60 to 0.83 mV over the
+corners.
+
+.. list-table:: Residual after calibration at 27 C, same trim, 20 seeds at tt
+   :header-rows: 1
+
+   * - Temperature
+     - Sigma (mV)
+     - Largest (mV)
+   * - 27 C
+     - 0.675
+     - 1.041
+   * - -40 C
+     - 2.898
+     - 4.743
+   * - 105 C
+     - 2.987
+     - 5.433
+
+The drift is mostly the chain's own offset moving with temperature, not the
+trim's step. The step moves 3.9% over the range (``trim_tempco``), which is at
+most 1.3 mV for the largest code here (seed 14, code 32), and seed 14's
+residual moved by only 1.7 and 0.2 mV. Seed 8, with code 7, moved by 5.0 and
+5.0 mV. Taken linearly between the two ends, the worst seed drifts about
+0.07 mV/K, so a recalibration after roughly 15 C of temperature change keeps
+the residual near 1 mV. We have not run temperatures between the ends, and
+the untrimmed offset itself was not read at -40 and 105 C, so the split
+between the chain's drift and the trim's is inferred from the step's tempco.
+
 What the record holds
 ---------------------
 
@@ -165,7 +260,8 @@ Running it
 
 ::
 
-    make yield                  # 20 samples at tt and ff_cold, 8 offset steps, CORES=4
+    make yield                  # 20 samples at tt and ff_cold, 8 offset steps, calibrated runs, CORES=4
+    make yield INPUT_OFFSETS=   # the same without the static offset steps
     make yield SAMPLES=30       # more samples; the seeds stay fixed (1 to SAMPLES)
 
 On the drawn core one ``ber`` sample took about 12 minutes on one core with

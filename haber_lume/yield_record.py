@@ -95,10 +95,14 @@ DRIFT_FIGURES = ("offset_mv", "op_first_bit_mv", "trim_code", "residual_mv", "re
                  "residual_mv_at_105c")
 
 
-def ber_runs(folder, corners, key_of, bench="ber", names=BER_FIGURES):
+def ber_runs(folder, corners, key_of, bench="ber", names=BER_FIGURES, missing=None):
+    """Figures of each run; a run that printed none is refused, or listed in missing when one is given."""
     table = {}
     for run, corner, params, sample in runs(folder, bench, corners).values():
         found = figures(run / "command.log")
+        if missing is not None and not any(name in found for name in names):
+            missing.append(run.name)
+            continue
         entry = {name: figure(found, name, run) for name in names}
         entry.setdefault("op_first_bit_mv", found.get("op_first_bit_mv"))
         entry["seed"] = seed(run / "header.spice")
@@ -130,7 +134,8 @@ def calibrated(folder, corners, samples, offsets, bers):
         for sample in range(1, samples + 1):
             if (corner, sample) not in after:
                 raise RecordError(f"ber_cal {corner} sample {sample} is missing")
-            cal, ber, offset = after[corner, sample], bers[corner, sample], offsets[corner, sample]
+            cal, offset = after[corner, sample], offsets[corner, sample]
+            ber = bers.get((corner, sample), {"errors": math.nan, "eye_height_mv": math.nan})
             if cal["seed"] != offset["seed"]:
                 raise RecordError(f"{corner} sample {sample}: seed {cal['seed']} in ber_cal, {offset['seed']} in offset")
             worst = max(worst,
@@ -140,11 +145,12 @@ def calibrated(folder, corners, samples, offsets, bers):
                          f"{cal['residual_mv']:11.3f}  {ber['errors']:13.0f}  {cal['errors']:12.0f}  "
                          f"{ber['eye_height_mv']:13.1f}  {cal['eye_height_mv']:12.1f}")
         numbers = range(1, samples + 1)
-        before_failed = sum(bers[corner, sample]["errors"] > 0 for sample in numbers)
+        before = [sample for sample in numbers if (corner, sample) in bers]
+        before_failed = sum(bers[corner, sample]["errors"] > 0 for sample in before)
         after_failed = sum(after[corner, sample]["errors"] > 0 for sample in numbers)
         residuals = [after[corner, sample]["residual_mv"] for sample in numbers]
-        lines.append(f"{corner}: {before_failed} of {samples} samples make errors before calibration, "
-                     f"{after_failed} after; residual sigma {sigma(residuals):.3f} mV (n - 1), "
+        lines.append(f"{corner}: {before_failed} of {len(before)} measured samples make errors before calibration, "
+                     f"{after_failed} of {samples} after; residual sigma {sigma(residuals):.3f} mV (n - 1), "
                      f"largest {max(abs(value) for value in residuals):.3f} mV")
         lines.append("")
     lines.append(f"pairing: the search and ber_cal agree with offset and with each other within {worst:.4f} mV")
@@ -217,7 +223,8 @@ def record(folder, corners, samples, steps, reference_sigma_mv, drift_corner=Non
         if not run.is_dir():
             raise RecordError(f"{run} is missing")
         nominal[corner] = figure(figures(run / "run.log"), "offset_mv", run)
-    bers = ber_runs(folder / "ber", corners, lambda corner, params, sample: (corner, sample))
+    missing = []
+    bers = ber_runs(folder / "ber", corners, lambda corner, params, sample: (corner, sample), missing=missing)
     margin = ber_runs(folder / "margin", corners,
                       lambda corner, params, sample: (corner, params.get("input_offset"))) if steps else {}
 
@@ -227,9 +234,13 @@ def record(folder, corners, samples, steps, reference_sigma_mv, drift_corner=Non
         lines.append(f"ber under mismatch at {corner}, bench offset with the same seed")
         lines.append("sample  seed  offset_mv  errors  bits_right  eye_mv  op_first_bit_mv ber/offset")
         for sample in range(1, samples + 1):
+            offset = offsets[corner, sample]
             if (corner, sample) not in bers:
-                raise RecordError(f"ber {corner} sample {sample} is missing")
-            ber, offset = bers[corner, sample], offsets[corner, sample]
+                if not any(name.startswith(corner + "_") and name.endswith(f"_sample_{sample}") for name in missing):
+                    raise RecordError(f"ber {corner} sample {sample} is missing")
+                lines.append(f"{sample:6d}  {offset['seed']:4d}  {offset['offset_mv']:9.2f}  no figure: the run printed none")
+                continue
+            ber = bers[corner, sample]
             if ber["seed"] != offset["seed"]:
                 raise RecordError(f"{corner} sample {sample}: seed {ber['seed']} in ber, {offset['seed']} in offset")
             if ber["op_first_bit_mv"] is None:
@@ -239,9 +250,11 @@ def record(folder, corners, samples, steps, reference_sigma_mv, drift_corner=Non
                          f"{ber['bits_right']:10.0f}  {ber['eye_height_mv']:6.1f}  "
                          f"{ber['op_first_bit_mv']:.4f} / {offset['op_first_bit_mv']:.4f}")
         values = np.array([offsets[corner, sample]["offset_mv"] for sample in range(1, samples + 1)])
-        failed = sum(bers[corner, sample]["errors"] > 0 for sample in range(1, samples + 1))
+        measured = [sample for sample in range(1, samples + 1) if (corner, sample) in bers]
+        failed = sum(bers[corner, sample]["errors"] > 0 for sample in measured)
         sigma = float(np.std(values, ddof=1)) if samples > 1 else float("nan")
-        lines.append(f"{corner}: {failed} of {samples} samples make errors; offset mean {values.mean():.2f} mV, "
+        lines.append(f"{corner}: {failed} of {len(measured)} measured samples make errors "
+                     f"({samples - len(measured)} without a figure); offset mean {values.mean():.2f} mV, "
                      f"sigma {sigma:.2f} mV (n - 1), nominal {nominal[corner]:.2f} mV")
         lines.append("")
     lines.append(f"pairing: op,on at the first bit differs by at most {worst_pair:.4f} mV between ber and offset")
@@ -288,7 +301,9 @@ def record(folder, corners, samples, steps, reference_sigma_mv, drift_corner=Non
             lines.append(f"{corner}: sigma {label}: {100 * both:.2f}% of dies beyond the two margins, "
                          f"{100 * symmetric:.2f}% by 2(1 - Phi({narrow:.1f} mV / sigma))")
         lines.append("")
-    return "\n".join(lines)
+    if missing:
+        lines.append(f"runs without a figure: {', '.join(sorted(missing))}")
+    return "\n".join(lines), missing
 
 
 def main(argv=None):
@@ -305,7 +320,11 @@ def main(argv=None):
         corners = args.corners.split(",")
         if args.drift_corner and args.drift_corner not in corners:
             raise RecordError(f"the drift corner {args.drift_corner} is not one of {corners}")
-        print(record(args.folder, corners, args.samples, steps, args.reference_sigma_mv, args.drift_corner))
+        text, missing = record(args.folder, corners, args.samples, steps, args.reference_sigma_mv, args.drift_corner)
+        print(text)
+        if missing:
+            print(f"yield_record: {len(missing)} runs printed no figure", file=sys.stderr)
+            return 1
     except (RecordError, OSError, ValueError) as error:
         print(f"yield_record: {error}", file=sys.stderr)
         return 1

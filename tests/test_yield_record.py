@@ -98,7 +98,7 @@ def test_calibrated_counts_samples_before_and_after(tmp_path):
     offsets, bers = calibrated_case(tmp_path, -41.44)
     lines = calibrated(tmp_path, ["tt"], 2, offsets, bers)
     summary = [line for line in lines if line.startswith("tt:")]
-    assert summary and "1 of 2 samples make errors before calibration, 0 after" in summary[0]
+    assert summary and "1 of 2 measured samples make errors before calibration, 0 of 2 after" in summary[0]
     assert "residual sigma 0.707 mV" in summary[0]
 
 

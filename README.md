@@ -19,7 +19,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
-| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.71x, 10.79x | 9.11x, ff_cold code 0 |
+| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.61x, 10.78x | 8.99x, ff_cold code 0 |
 | Peaking, codes 0 and 7 | at most 1 dB | 0 dB | 0 dB |
 | Zero error against 50 uS / (2 pi Ca), all codes | at most 30% | 2.5 to 4.1% | 25.7%, ff_cold code 0 |
 | Bit errors, PRBS7 at 100 Mb/s through the 5 MHz channel | 0 | 0 | 0 at every corner |
@@ -28,22 +28,32 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Slicer delay at 10 mV overdrive from the full opposite level (schematic) | at most 3 ns | 1.48, 1.57 ns | 1.82 ns, ss_hot |
 | Input-referred offset sigma, 30 fixed-seed samples | at most 18 mV | 14.7 mV | (tt only) |
 | Input common-mode headroom (ap,an; eqp,eqn; op,on) | at least 50 mV | 226 mV | 107 mV, ff_hot (op,on) |
-| Phase margin of every loop (gm_core rebuilt from its schematic) | at least 60 deg | 78.5 deg | 77.8 deg, ff_cold |
+| Phase margin of every loop (gm_core and the trim reference rebuilt from their schematics) | at least 60 deg | 78.4 deg | 77.8 deg, ff_cold |
 | Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 2.9 us | 3.64 us, ss_cold |
 | Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
 | Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
-| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.5%, 2.3% | 4.8%, ss_cold code 7 |
+| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.5%, 2.4% | 4.9%, ss_cold code 7 |
 | Q, half the op,on eye over its rms noise from 1 kHz to 1 GHz (project row) | at least 7 | 17.6 | 11.9, ff_hot |
 | Error rate that Q gives for Gaussian noise (estimate) | | 2e-69 | 5e-33, ff_hot |
 | Vds above Vdsat of the post_amp's tail, pair and cascodes and of every bias mirror that sets a block's current (project row) | at least 50 mV | 79.8 mV | 60.4 mV, ff_hot (post_amp pair) |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
-| Stretch: tenfold equalization | at least 10x | 9.71x | 9.11x, missed |
+| Stretch: tenfold equalization | at least 10x | 9.61x | 8.99x, missed |
+| Trim step at the input, codes -16 to 16 (project row) | at most 1.5 mV | 1.07 mV | 1.25 mV, ss_cold |
+| Trim full scale, op,on's shift over the small-signal gain (project row) | at least 110 mV | 133 mV | 122 mV, ff_cold |
+| Trim step's change from -40 to 105 C (project row) | at most 10% | 3.9% | (tt only) |
+| Residual offset after the calibration search, sigma of 30 samples, quantization only (project row) | at most 1 mV | 0.67 mV | (tt only) |
+| Noise that a 16-sample vote leaves at a search decision (estimate) | | 0.72 mV | 0.83 mV, ff_hot |
+| cal_mux gate resistance at 0.85 and 0.95 V, both modes (project row) | at most 200 ohm | 85 ohm | 106 ohm, ss_cold |
+| trim_dac's capacitance on op and on at 100 MHz, codes 0 and +/-127 (project row) | at most 5 fF | 2.7 fF | 4.2 fF, ff_hot |
+| trim_dac's supply current (project row) | at most 50 uA | 27.6 uA | 29.0 uA, ff_cold |
+| trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.85 LSB | 0.69 LSB, tt sample 6 |
+| Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | BEFORE_TT, 0 | BEFORE_FF, 0 (ff_cold) |
 
 The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). The longest bench is the `ber` transient, 454 to 512 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 16.5 minutes and 104 CPU-minutes on 8 cores.
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
-The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every row of the specification is met at the two crossings that are not corners (`make crossings`), with Q = 13.1 and 21.2. The project row amp_headroom is missed at ss_hot_fast_rc by the slicer's tails (21.6 and 44.5 mV), which `signoff/pending` lists. Under 20 fixed-seed mismatch samples at tt and at ff_cold, one sample at each corner (offset near -43 mV) loses bits, and the nominal chain receives a static offset of +/-30 mV at tt and +/-25 mV at ff_cold, so the 13.0 mV sigma of that design puts 2.1% and 5.5% of dies beyond the margin (`make yield`, made before the headroom repairs and not rerun). No row of the specification holds that share.
+The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every row of the specification is met at the two crossings that are not corners (`make crossings`), with Q = 13.1 and 21.2. The project row amp_headroom is missed at ss_hot_fast_rc by the slicer's tails (21.6 and 44.5 mV), which `signoff/pending` lists. Under 20 fixed-seed mismatch samples on the present design, seed 14 loses 32 bits untrimmed at ff_cold (offset -34.7 mV), and no sample at either corner loses a bit after calibration. The search found trim codes from -23 to 33 and left residuals of 0.68 mV sigma at tt and 0.60 mV at ff_cold. Calibrated at 27 C and read at -40 and 105 C with the same code, the residual grows to 3.0 mV sigma and 5.4 mV at worst, mostly the chain's own offset moving with temperature (`make yield`, `doc/yield.rst`, whose static-offset margins are older and predate the headroom repairs). No row of the specification holds these shares.
 
 The Verilog-A model of the chain (`model/haber_lume.va`, `doc/model.rst`) takes its parameters at each corner from block runs on the same netlists and follows the extracted chain's equalized bandwidth within 4.8% (`model` bench). Its code map shows that 100 Mb/s is received at every corner through channel poles of 1 MHz and above, but not at 0.7 MHz or below, where 50 Mb/s is, and a PRBS15 period through the 5 MHz channel at ff_cold has no error (`make code-map`, `make long-pattern`, `doc/code_map.rst`). The transistor chain through the 0.7 MHz channel at tt confirms the first point with the same 20 errors in 127 bits.
 
@@ -56,20 +66,20 @@ make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset. Their records are in `doc/crossings.rst` and `doc/yield.rst`. `make code-map` (with `MAP_BITRATE` and `MAP_CORNERS`) and `make long-pattern` run the model's records, kept in `doc/code_map.rst`.
+Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset, before and after the calibration search on the same die, and reads the residual of the tt samples again at -40 and 105 C. Their records are in `doc/crossings.rst` and `doc/yield.rst`. `make code-map` (with `MAP_BITRATE` and `MAP_CORNERS`) and `make long-pattern` run the model's records, kept in `doc/code_map.rst`.
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today. Every row of the specification is met, and so are the project's own rows. The five locked rows of the controller fail because the controller is not built yet, and stand in the pending list. The list also names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), and two budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz) and the follower's output resistance at ss_cold (155 against 150 ohm). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today. Every row of the specification is met, and so are the project's own rows, those of the calibrated mode included. The five locked rows of the controller fail because the controller is not built yet, and stand in the pending list. The list also names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), and two budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz) and the follower's output resistance at ss_cold (155 against 150 ohm). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
+| `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer`, `cal_mux`, `trim_dac` and the top `haber_lume` |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
 | `model/` | `haber_lume.va`, the Verilog-A model of the chain |
-| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run, `headroom`, `steps`, `model`, `code_map`) and the datasheet script |
+| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`) and the datasheet script |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
 | `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
 | `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`), which include `signoff/haber_lume.toml` |
@@ -78,6 +88,6 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 ## Benches
 
-`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. The design and its rows are in `doc/calibrated_mode.rst`. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
 
 The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
