@@ -34,7 +34,7 @@ let gain = (out_diff[8] - out_diff[0]) / 0.008
 echo "chain_gain = $&gain"
 
 * END CODES
-* gm1 limits the lead's output long before the DAC's full scale, so the trip
+* gm1 limits the Gm-C lead's output long before the DAC's full scale, so the trip
 * point leaves any input range near the end codes. The full scale is therefore
 * op,on's shift with the input shorted, over the small-signal gain.
 alterparam cal = 1

@@ -35,7 +35,7 @@ no input common mode turns into a difference. With cal high both followers
 see inp, which is zero difference at the TIA's own common mode whatever the
 TIA sends. The PMOS of each gate carries the signal, because the NMOS has
 only 0.24 V of Vgs at 0.9 V on a 1.14 V supply. Each gate is held to 200 ohm
-at every corner, because the lead boosts its noise about tenfold at code 0.
+at every corner, because the Gm-C lead boosts its noise about tenfold at code 0.
 
 trim_dac
 --------
@@ -122,7 +122,7 @@ Benches and rows
      - ``cal_gate`` (at most 200 ohm)
 
 The full scale is op,on's shift over the small-signal chain gain, because gm1
-limits the lead's output long before the end codes (note *The trip point
+limits the Gm-C lead's output long before the end codes (note *The trip point
 leaves the input range near the trim's end codes*). The planted fault
 ``trim_sign_reversed`` swaps trim_dac's output ports in a patched copy, and
 ``trim_range`` catches it with a negative full scale.
@@ -228,7 +228,7 @@ likelier cause from analysis.
      -
    * - power (tt)
      - 1.984 mW
-     - POWER_AFTER mW
+     - 2.015 mW
      - trim_dac's reference and sources, about 27 uA
    * - slicer_delay, worst
      - 1.821 ns, ss_hot
@@ -252,7 +252,7 @@ likelier cause from analysis.
      -
    * - q_factor
      - 17.6 tt, 11.9 ff_hot
-     - Q_AFTER
+     - 17.4 tt, 11.8 ff_hot
      - cal_mux's gates in the signal path, the trim's drains on op,on
    * - model_agreement, worst
      - 4.8%, ss_cold

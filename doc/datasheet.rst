@@ -159,11 +159,11 @@ after a change of temperature of about 15 C. Calibrated at 27 C and read at
      - Dies with errors, calibrated
      - Residual sigma (mV)
    * - tt
-     - BEFORE_TT
+     - 1 of 20 (seed 14)
      - 0 of 20
      - 0.675
    * - ff_cold
-     - BEFORE_FF
+     - 2 of 20 (seeds 2 and 14)
      - 0 of 20
      - 0.604
 
@@ -229,15 +229,15 @@ Equalizer response
 .. figure:: datasheet_response.png
 
    Response from the channel's source to op,on at tt for every code, with the
-   channel pole at the code's fitted zero (CI signoff run on commit 0726419,
+   channel pole at the code's fitted zero (CI signoff run on commit 88033b9,
    extracted core).
 
 .. figure:: datasheet_codes.png
 
    Fitted zero and bandwidth ratio against code at every corner (CI signoff
-   run on commit 0726419, extracted core).
+   run on commit 88033b9, extracted core).
 
-In this run code 0 has the narrowest ratio, 9.11x at ff_cold, where cap_cmim
+In this run code 0 has the narrowest ratio, 8.99x at ff_cold, where cap_cmim
 is at its best case and the device capacitance at eqp,eqn is not. The zero
 error is largest at ff_cold code 0 (25.7%), where most of it is the RC product
 of rppd and cap_cmim.
@@ -249,7 +249,7 @@ Receive eye
 
    Eyes at op,on and at dout over the counted PRBS7 period at 100 Mb/s, at tt
    and at ff_hot, the corner with the smallest op,on eye (CI signoff run on
-   commit 0726419, extracted core).
+   commit 88033b9, extracted core).
 
 The counted period is the second PRBS7 period, which starts 127 bit times
 after the first bit. The eye height in each title is the ``ber`` bench's
@@ -278,14 +278,11 @@ Mismatch and yield
 
 The offset_sigma row gives 14.7 mV over 30 fixed-seed samples at tt in the
 run above. One bit is only +/-50 mV at the input, so we also count bit errors
-under mismatch outside CI (``make yield``). The record is *Offset against the
+under mismatch outside CI (``make yield``), untrimmed and after the
+calibration search on the same die. The record is *Offset against the
 signal: bit errors under mismatch*, made with gm_core from its extraction and
 the other blocks as schematics, 20 fixed-seed samples at each of tt and
-ff_cold. It was made before the post_amp and bias mirrors were repaired for
-their headroom, when offset_sigma read 13.0 mV, and has not been rerun. The
-redrawn gm_core lists its extracted devices in another order, so the same
-seeds now draw other dies (12.8 mV on the core before its last bias change,
-14.7 mV after, both over the 30 seeds of ``signoff run``).
+ff_cold, on the design of this datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -293,24 +290,23 @@ seeds now draw other dies (12.8 mV on the core before its last bias change,
    * - Figure
      - tt
      - ff_cold
-   * - Samples with bit errors
-     - 1 of 20 (seed 14, offset -43.98 mV)
-     - 1 of 20 (seed 14, offset -42.06 mV)
-   * - Static input offset received without error
-     - -30 to +30 mV
-     - -25 to +25 mV
-   * - Offset sigma of the 20 samples
-     - 14.73 mV
-     - 14.58 mV
-   * - Dies beyond the margin at the 13.0 mV sigma of offset_sigma
-     - 2.1%
-     - 5.5%
-   * - Dies beyond the margin at the sigma of the 20 samples
-     - 4.2%
-     - 8.6%
+   * - Samples with bit errors, untrimmed
+     - 1 of 20 (seed 14)
+     - 2 of 20 (seeds 2 and 14)
+   * - Samples with bit errors, calibrated
+     - 0 of 20
+     - 0 of 20
+   * - Offset sigma of the 20 samples, untrimmed
+     - 15.19 mV
+     - 15.39 mV
+   * - Residual after calibration, sigma and largest
+     - 0.675 mV, 1.041 mV
+     - 0.604 mV, 1.043 mV
 
-No row of the specification holds these shares. They are the figure that an
-offset-cancellation loop would be judged against.
+The older record of the same note, made before the post_amp's headroom
+repairs, found the nominal chain to receive a static input offset of
++/-30 mV at tt and +/-25 mV at ff_cold. No row of the specification holds
+these shares.
 
 Layout
 ------
@@ -367,7 +363,7 @@ output folder of a signoff run::
     make datasheet                                   # RUN=build/signoff/haber_lume
     make datasheet RUN=path/to/run LABEL="name of the run"
 
-The figures in this document come from the CI signoff run on commit 0726419
+The figures in this document come from the CI signoff run on commit 88033b9
 on a clean clone. The script fails on a missing run folder, raw file or
 figure, and on any log line that it cannot read, rather than leave a plot or a
 row out.

@@ -209,7 +209,7 @@ and the reason stands in ``signoff/pending``.
      - ``trim`` prints ``range_mv`` at every corner (row ``trim_range``, at
        least 110 mV): 122.0 mV at ff_cold to 150.7 mV at ss_cold. The full
        scale is op,on's shift over the small-signal gain, because gm1 limits
-       the lead's output before the trip point reaches the end codes (note
+       the Gm-C lead's output before the trip point reaches the end codes (note
        *The trip point leaves the input range near the trim's end codes*).
        Open: the controller bench's die at +/-60 mV and ``training`` on the
        model with that offset come with the controller.

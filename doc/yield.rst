@@ -55,8 +55,8 @@ and the other blocks as schematics.
      - tt
      - ff_cold
    * - Samples with errors before calibration
-     - BEFORE_TT
-     - BEFORE_FF
+     - 1 of 20 (seed 14)
+     - 2 of 20 (seeds 2 and 14)
    * - Samples with errors after calibration
      - 0 of 20
      - 0 of 20
@@ -73,7 +73,7 @@ and the other blocks as schematics.
      - 1.041
      - 1.043
 
-Seed 14 is the die that fails untrimmed. At ff_cold its offset is -34.7 mV,
+Seed 14 fails untrimmed at both corners and seed 2 at ff_cold. At ff_cold seed 14 its offset is -34.7 mV,
 it loses 32 of 127 bits, and with trim code 33 it receives all 127 with a
 48.6 mV eye at op,on. Calibration costs the other measured dies at most 2.1 mV
 of eye (seed 7 at tt, 62.5 to 60.4 mV), because a trim current into one output

@@ -50,6 +50,9 @@ SMALLEST_RATE = 1e-300
 NETLIST_LINES = {
     "gm_core rebuilt here from its schematic subcircuits, never the extracted layout":
         "schematic",
+    "gm_core rebuilt here from its schematic subcircuits, never the extracted layout; "
+    "trim_dac reference rebuilt from its schematic subcircuit":
+        "schematic",
     "operating points from the chain with the listed gm_core (extracted once drawn), "
     "input ranges from schematic fixtures of gm_unit and gm_cmfb":
         "{listed}, schematic input ranges",

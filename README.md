@@ -15,7 +15,7 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 0726419). gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
+Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9). gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Zero error against 50 uS / (2 pi Ca), all codes | at most 30% | 2.5 to 4.1% | 25.7%, ff_cold code 0 |
 | Bit errors, PRBS7 at 100 Mb/s through the 5 MHz channel | 0 | 0 | 0 at every corner |
 | Bits right over one PRBS7 period | 127 | 127 | 127 at every corner |
-| Supply power while receiving | at most 2.8 mW | 1.98 mW | (tt only) |
+| Supply power while receiving | at most 2.8 mW | 2.02 mW | (tt only) |
 | Slicer delay at 10 mV overdrive from the full opposite level (schematic) | at most 3 ns | 1.48, 1.57 ns | 1.82 ns, ss_hot |
 | Input-referred offset sigma, 30 fixed-seed samples | at most 18 mV | 14.7 mV | (tt only) |
 | Input common-mode headroom (ap,an; eqp,eqn; op,on) | at least 50 mV | 226 mV | 107 mV, ff_hot (op,on) |
@@ -33,7 +33,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
 | Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
 | Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.5%, 2.4% | 4.9%, ss_cold code 7 |
-| Q, half the op,on eye over its rms noise from 1 kHz to 1 GHz (project row) | at least 7 | 17.6 | 11.9, ff_hot |
+| Q, half the op,on eye over its rms noise from 1 kHz to 1 GHz (project row) | at least 7 | 17.4 | 11.8, ff_hot |
 | Error rate that Q gives for Gaussian noise (estimate) | | 2e-69 | 5e-33, ff_hot |
 | Vds above Vdsat of the post_amp's tail, pair and cascodes and of every bias mirror that sets a block's current (project row) | at least 50 mV | 79.8 mV | 60.4 mV, ff_hot (post_amp pair) |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
@@ -47,13 +47,13 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | trim_dac's capacitance on op and on at 100 MHz, codes 0 and +/-127 (project row) | at most 5 fF | 2.7 fF | 4.2 fF, ff_hot |
 | trim_dac's supply current (project row) | at most 50 uA | 27.6 uA | 29.0 uA, ff_cold |
 | trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.85 LSB | 0.69 LSB, tt sample 6 |
-| Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | BEFORE_TT, 0 | BEFORE_FF, 0 (ff_cold) |
+| Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | 1 of 20, 0 of 20 | 2 of 20, 0 of 20 (ff_cold) |
 
-The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). The longest bench is the `ber` transient, 454 to 512 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 16.5 minutes and 104 CPU-minutes on 8 cores.
+The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). The longest bench is the `ber` transient, 454 to 512 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 25.4 minutes and 129 CPU-minutes on 8 cores, with the machine shared with other runs.
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
-The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every row of the specification is met at the two crossings that are not corners (`make crossings`), with Q = 13.1 and 21.2. The project row amp_headroom is missed at ss_hot_fast_rc by the slicer's tails (21.6 and 44.5 mV), which `signoff/pending` lists. Under 20 fixed-seed mismatch samples on the present design, seed 14 loses 32 bits untrimmed at ff_cold (offset -34.7 mV), and no sample at either corner loses a bit after calibration. The search found trim codes from -23 to 33 and left residuals of 0.68 mV sigma at tt and 0.60 mV at ff_cold. Calibrated at 27 C and read at -40 and 105 C with the same code, the residual grows to 3.0 mV sigma and 5.4 mV at worst, mostly the chain's own offset moving with temperature (`make yield`, `doc/yield.rst`, whose static-offset margins are older and predate the headroom repairs). No row of the specification holds these shares.
+The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every row of the specification is met at the two crossings that are not corners (`make crossings`), with Q = 13.1 and 21.2. The project row amp_headroom is missed at ss_hot_fast_rc by the slicer's tails (21.6 and 44.5 mV), which `signoff/pending` lists. Under 20 fixed-seed mismatch samples on the present design, seed 14 loses bits untrimmed at tt and at ff_cold and seed 2 at ff_cold, and no sample at either corner loses a bit after calibration. The search found trim codes from -23 to 33 and left residuals of 0.68 mV sigma at tt and 0.60 mV at ff_cold. Calibrated at 27 C and read at -40 and 105 C with the same code, the residual grows to 3.0 mV sigma and 5.4 mV at worst, mostly the chain's own offset moving with temperature (`make yield`, `doc/yield.rst`, whose static-offset margins are older and predate the headroom repairs). No row of the specification holds these shares.
 
 The Verilog-A model of the chain (`model/haber_lume.va`, `doc/model.rst`) takes its parameters at each corner from block runs on the same netlists and follows the extracted chain's equalized bandwidth within 4.8% (`model` bench). Its code map shows that 100 Mb/s is received at every corner through channel poles of 1 MHz and above, but not at 0.7 MHz or below, where 50 Mb/s is, and a PRBS15 period through the 5 MHz channel at ff_cold has no error (`make code-map`, `make long-pattern`, `doc/code_map.rst`). The transistor chain through the 0.7 MHz channel at tt confirms the first point with the same 20 errors in 127 bits.
 
