@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # KLayout runs at once (parallel fault builds) break each other. Each run gets its own.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
-.PHONY: setup test model layout layout-png chain stimulus follower-sweep crossings yield code-map long-pattern datasheet clean
+.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png follower-sweep crossings yield code-map long-pattern datasheet clean
 
 setup: $(BIN)/pytest
 
@@ -49,6 +49,18 @@ chain: setup layout
 
 stimulus:
 	$(PYTHON) -m haber_lume.stimulus
+
+# Controller testbench (Icarus) in build/ctrl_tb
+ctrl-tb:
+	$(PYTHON) -m haber_lume.ctrl_tb
+
+# Controller place and route under build/flow; CTRL_RTL=FILE runs it on another RTL file
+flow:
+	$(PYTHON) flow/ctrl_flow.py
+
+# doc/controller_layout.png from the last make flow
+flow-png:
+	$(PYTHON) flow/ctrl_png.py
 
 # doc/datasheet_*.png, datasheet_table.rst and datasheet_noise.rst from the folder of a signoff run
 RUN ?= build/signoff/haber_lume

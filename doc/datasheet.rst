@@ -167,6 +167,57 @@ after a change of temperature of about 15 C. Calibrated at 27 C and read at
      - 0 of 20
      - 0.604
 
+Controller
+----------
+
+The logic ``haber_lume_ctrl`` drives code0..code2, cal, trim_sign and
+trim0..trim6 from dout, on the receiver's 100 MHz bit clock. A rising edge
+on cal_req calibrates the offset. A rising edge on train_req calibrates and
+then trains the code: the transmitter must send a repeated PRBS7 preamble
+(x^7 + x^6 + 1, 127 bits a period) at 100 Mb/s for the whole training.
+Calibration takes 441 bits (4.4 us) and calibration with training 12,698 to
+15,913 bits (127 to 159 us). For every code the controller measures the
+vertical eye in trim steps, then keeps the lowest code within two steps of
+the widest eye and sets the trim to that eye's middle. Without a preamble,
+with a steady input or with a clock on the transitions it raises fail and
+keeps code_in and the calibrated trim. The logic meets timing at 200 MHz at
+the slow and fast logic corners with a 5% derate, and the routed block holds
+2,415 logic cells on 0.088 mm2 of core (``ctrl_flow``). The design, its
+testbench and its flow are described in ``doc/controller.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Bit clock, sampling dout near the centre of each bit
+   * - rst_n
+     - input
+     - Asynchronous reset, low active
+   * - dout
+     - input
+     - From the chain's dout
+   * - cal_req, train_req
+     - input
+     - A rising edge starts calibration, or calibration then training
+   * - code_in[2:0]
+     - input
+     - The code used until a training succeeds
+   * - code[2:0], cal, trim_sign, trim[6:0]
+     - output
+     - To the chain's pins of the same names (code0..code2, trim0..trim6)
+   * - busy, done, fail
+     - output
+     - Status, fail valid with done
+   * - eye_lsb[7:0], clamped
+     - output
+     - The chosen eye in trim steps, and whether an edge of it met the
+       search window or the DAC's end
+
 Operating conditions
 --------------------
 

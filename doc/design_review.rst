@@ -6,11 +6,13 @@ the requirements and the plan and worked failing cases through it by hand. A
 second reading of the plan later added two cases on the benches, and a review
 of the first landed chain added three more (12 to 14). Reviews of the drawn
 core and of the plan for the modes beyond the specification added 15 to 28.
-The table keeps those that concern the chain and its calibrated mode as they
-stand, and those that the controller will cover are marked open. The table
+The table keeps those that concern the chain, its calibrated mode and the
+controller as they stand. Parts that wait for the loops closed through the
+controller are marked open. The table
 keeps every finding, what the design does about it and which test or run in
-this project shows it. "Open" means the run exists but the row is not met yet,
-and the reason stands in ``signoff/pending``.
+this project shows it. "Open" means that a run is not built yet or its row is
+not met yet. A row that is not met stands in ``signoff/pending`` with its
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -189,14 +191,17 @@ and the reason stands in ``signoff/pending``.
      - With the 5 MHz channel at ff_cold the nearest zero (code 0) gives a
        46.8 mV eye at op,on and code 1 gives 64.4 mV.
      - serious
-     - The trained mode picks the code by its measured eye. Until the
-       controller exists the code pins are set by hand, and the datasheet's
-       code selection section says which code to use.
+     - The trained mode picks the code by its measured eye. The controller
+       measures every code's eye in trim steps on the preamble and keeps the
+       widest. Without training, the code pins follow code_in, and the
+       datasheet's code selection section says which code to use.
      - ``make code-map`` (model, every corner and channel), and the bench
        ``ber_code1`` (the whole chain with code 1 forced) at ff_cold and
        ff_hot, outside CI: 62.6 and 55.0 mV against 45.6 and 44.4 mV with
-       code 0, recorded in ``doc/code_map.rst``. Open: the controller's rows
-       are pending.
+       code 0, recorded in ``doc/code_map.rst``. ``ctrl_tb``'s case
+       ``widest_code`` gives the code with the widest stand-in eye. Open:
+       training on the model, where the eyes come from the chain, comes with
+       the loops closed through the controller.
    * - 17
      - A trim range sized for calibration alone (+/-60 mV) leaves training's
        eye search nothing on one side for a die calibrated near full scale,
@@ -205,14 +210,19 @@ and the reason stands in ``signoff/pending``.
      - trim_dac's full scale is at least +/-110 mV at every corner (60 mV
        for calibration plus the +/-48 mV window of training). It is sign and
        magnitude, so a code cannot wrap, and it saturates at +/-127. The
-       clamped-edge flag belongs to the controller.
+       controller's trial trims saturate at +/-127 and stay inside +/-45
+       steps of the calibrated trim, and an edge found at either limit
+       raises ``clamped``.
      - ``trim`` prints ``range_mv`` at every corner (row ``trim_range``, at
        least 110 mV): 122.0 mV at ff_cold to 150.7 mV at ss_cold. The full
        scale is op,on's shift over the small-signal gain, because gm1 limits
        the Gm-C lead's output before the trip point reaches the end codes (note
        *The trip point leaves the input range near the trim's end codes*).
-       Open: the controller bench's die at +/-60 mV and ``training`` on the
-       model with that offset come with the controller.
+       ``ctrl_tb`` (row ``ctrl_bench``): the dies at +60 and -60 mV train to
+       code 1 with trims 52 and -60 against eye centres of 52.1 and -60.1, ``eye_beyond_window``
+       and ``edge_past_dac_end`` end clamped, and a watcher finds no trial
+       outside the window. Open: ``training`` on the model with that
+       offset comes with the loops closed through the controller.
    * - 18
      - A trim unit current copied from the constant-gm bias follows I/gm of
        the post_amp pair, x1.3 from 27 to 105 C, while a threshold offset
@@ -235,12 +245,18 @@ and the reason stands in ``signoff/pending``.
      - Each decision is the majority of 16 dout samples. ``trim`` prints the
        quantization residual of the search and, beside it, the input noise
        with cal high from its own ``.noise`` run and what a 16-sample vote
-       leaves of it, both marked as estimates.
+       leaves of it, both marked as estimates. The controller follows the
+       search with a fine step of 64 samples at the result and at each
+       neighbour (note *The controller's search left the trim a step and a
+       half off*).
      - Row ``cal_residual`` (sigma of 30 samples at tt, at most 1 mV):
        0.62 mV, quantization only. ``trim`` prints ``cal_noise_mv`` 1.91 to
        2.64 mV and ``vote_noise_mv`` 0.60 to 0.83 mV over the corners
-       (estimates). Open: the controller bench's noisy case and ``cal_loop``
-       with a seeded noise source come with the controller.
+       (estimates). ``ctrl_tb``: with two steps of seeded noise on every
+       sample the cases ``calibration_positive`` and ``calibration_negative``
+       end 0.4 and 0.3 steps from the offset (1.4 steps before the fine
+       step). Open: ``cal_loop`` with a seeded noise source comes with the
+       loops closed through the controller.
    * - 20
      - A fixed noise budget set against the ff_cold eye gives Q = 6.4 at the
        hot crossing, and nothing measured the noise.
@@ -261,8 +277,13 @@ and the reason stands in ``signoff/pending``.
      - serious
      - Seven zeros never lock, and a counted period must hold exactly 64
        ones.
-     - Open: the controller bench's stuck-high and stuck-low cases, which
-       must end in fail, come with the controller.
+     - ``ctrl_tb`` (row ``ctrl_bench``): ``dout_stuck_high``,
+       ``dout_stuck_low``, ``input_steady_high`` and ``input_steady_low``
+       (a steady level during training only, with calibration unharmed)
+       end in fail, as do ``no_preamble`` and ``clock_on_transitions``. The
+       planted fault ``ctrl_steady_low_locks`` removes both guards, and
+       ``input_steady_low`` then ends done with a code chosen from a dark
+       input, which fails the row. Done on the logic side.
    * - 22
      - Training on the model at every channel and corner, several
        transistor calibration seeds and the flow together would take 150 to
@@ -271,8 +292,8 @@ and the reason stands in ``signoff/pending``.
      - CI runs the calibration search on 30 seeds at tt only, as DC
        operating points, and the calibrated error counts and the drift are
        ``make yield`` records.
-     - The CPU time of ``.ci/run`` is in the README. Open for the controller
-       and the loops closed through it.
+     - The CPU time of ``.ci/run`` is in the README, the controller's bench
+       and flow included. Open for the loops closed through the controller.
    * - 23
      - Instances added ahead of the existing ones change which devices
        mismatch sample k draws, so the offset and yield records would be
@@ -291,8 +312,11 @@ and the reason stands in ``signoff/pending``.
      - minor
      - Ties within two steps go to the lower code, and the training row's
        bar is two steps.
-     - Open: ``training`` (``eye_shortfall_lsb`` at most 2) comes with the
-       loops closed through the controller.
+     - The controller takes the lowest code whose eye is within two steps
+       of the widest. ``ctrl_tb``: ``tie_to_lower_code`` (codes 2 and 3 at
+       61 and 62 steps) chooses code 2. Open: ``training``
+       (``eye_shortfall_lsb`` at most 2) comes with the loops closed through
+       the controller.
    * - 27
      - At ff_hot the post_amp pair and its cascodes leave saturation (pair
        -55 mV, cascode -37 mV below Vdsat), and its gain falls from 11.5 to

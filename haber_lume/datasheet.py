@@ -61,6 +61,12 @@ NETLIST_LINES = {
         "{listed}, schematic reference",
 }
 
+# The controller's benches simulate no netlist of the chain.
+LOGIC_SOURCES = {
+    "ctrl_tb": "RTL against the chain's stand-in (Icarus)",
+    "ctrl_flow": "routed controller (OpenROAD)",
+}
+
 # ROW NAMES AND CONDITIONS
 PARAMETERS = {
     "eq_bandwidth": ("Equalized bandwidth over the channel pole", "codes 0 and 7, channel pole at the code's zero"),
@@ -82,6 +88,11 @@ PARAMETERS = {
     "cm_step": ("Overshoot of the eqp,eqn common mode", "current step, codes 0 and 7"),
     "q_factor": ("Q, half the op,on eye over its rms noise", "5 MHz channel, noise 1 kHz to 1 GHz"),
     "amp_headroom": ("Vds above Vdsat, post_amp and bias mirrors", "tail, pair, cascodes and every mirror that sets a block's current"),
+    "ctrl_bench": ("Controller bench, failing cases", "behavioural stand-in of the chain, noise of two steps"),
+    "ctrl_setup": ("Controller setup slack", "200 MHz, slow and fast logic corners, 5% derate"),
+    "ctrl_hold": ("Controller hold slack", "200 MHz, slow and fast logic corners, 5% derate"),
+    "ctrl_drc": ("Controller routing DRC violations", "after detailed routing"),
+    "ctrl_antenna": ("Controller antenna violations", "routed block"),
 }
 
 
@@ -253,6 +264,8 @@ def run_source(path):
 def bench_source(run, bench):
     if bench == "model":
         return "model against the extracted core"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     folder = run / "spec" / bench
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:

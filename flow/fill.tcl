@@ -1,0 +1,3 @@
+# Fill before detailed routing, so that the router sees it
+filler_placement $::env(FILL_CELLS)
+check_placement

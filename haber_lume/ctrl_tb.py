@@ -1,0 +1,58 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+SOURCES = ["rtl/haber_lume_ctrl.sv", "tb/chain_standin.sv", "tb/ctrl_tb.sv"]
+FIGURES = ("cases", "listed_misses", "preamble_bits", "failures")
+FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+)\s*$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """The bench could not be built or did not finish."""
+
+
+def read_figures(log):
+    """The bench's closing figures; a missing one is an error, never a zero."""
+    found = dict(FIGURE_LINE.findall(log))
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise BenchError(f"the bench printed no {', '.join(missing)}")
+    return {name: int(found[name]) for name in FIGURES}
+
+
+def run(work, sources=SOURCES, defines=()):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "ctrl_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", *[f"-D{name}" for name in defines], "-o", str(image),
+                            *sources], capture_output=True, text=True)
+    if build.returncode or build.stderr.strip():
+        raise BenchError(f"iverilog: {build.stderr.strip() or 'exit ' + str(build.returncode)}")
+    bench = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log = bench.stdout + bench.stderr
+    (work / "ctrl_tb.log").write_text(log)
+    if bench.returncode:
+        raise BenchError(f"vvp stopped with exit {bench.returncode}:\n{log}")
+    if "$finish called" not in log:
+        raise BenchError(f"the bench did not reach its end:\n{log}")
+    return log, read_figures(log)
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/ctrl_tb"))
+    try:
+        log, _ = run(work)
+    except (BenchError, OSError) as error:
+        print(f"ctrl_tb: {error}", file=sys.stderr)
+        return 1
+    print(log, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

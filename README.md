@@ -1,6 +1,6 @@
 # haber-lume
 
-haber-lume is the post-equalizer and data slicer of a visible-light receiver in IHP SG13G2. A white LED limits the TIA's differential output to a bandwidth between 0.7 and 5 MHz. haber-lume cancels that pole with a Gm-C lead whose zero is set by a 3-bit code, widens the bandwidth at least eightfold and slices the result into CMOS bits at 100 Mb/s, from -40 to 105 C on a 1.14 to 1.32 V supply. A calibrated mode shorts the input and trims the chain's offset out with a 7-bit current DAC. Every block is transistor level on sg13_lv MOS, rppd and cap_cmim.
+haber-lume is the post-equalizer and data slicer of a visible-light receiver in IHP SG13G2. A white LED limits the TIA's differential output to a bandwidth between 0.7 and 5 MHz. haber-lume cancels that pole with a Gm-C lead whose zero is set by a 3-bit code, widens the bandwidth at least eightfold and slices the result into CMOS bits at 100 Mb/s, from -40 to 105 C on a 1.14 to 1.32 V supply. A calibrated mode shorts the input and trims the chain's offset out with a 7-bit current DAC. Every block is transistor level on sg13_lv MOS, rppd and cap_cmim. A controller in synthesisable SystemVerilog, `haber_lume_ctrl`, runs the calibration and trains the code from a PRBS7 preamble by measuring each code's eye.
 
 ```
  inp,inn ─► cal_mux ─gp,gn─► sf_buffer ─ap,an─► lead: gm1 + Ca(code) + 12 x gm2 ─eqp,eqn─► post_amp ─op,on─┬─► slicer ─► dout
@@ -15,7 +15,7 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9). gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
+Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9), except the three rows of the controller, which come from `signoff sim signoff/haber_lume.toml ctrl_tb` and `ctrl_flow` on the RTL as committed with them. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
@@ -48,6 +48,9 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | trim_dac's supply current (project row) | at most 50 uA | 27.6 uA | 29.0 uA, ff_cold |
 | trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.85 LSB | 0.69 LSB, tt sample 6 |
 | Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | 1 of 20, 0 of 20 | 2 of 20, 0 of 20 (ff_cold) |
+| Controller testbench, failing cases against the chain's stand-in (`ctrl_tb`; one listed miss apart) | 0 | 0 of 20 | |
+| Controller setup and hold slack at 200 MHz, slow and fast logic corners, 5% derate (`ctrl_flow`) | at least 0 ns | | 0.468 ns setup (slow), 0.108 ns hold (fast) |
+| Controller routing DRC and antenna violations (`ctrl_flow`) | 0 | 0, 0 | |
 
 The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). The longest bench is the `ber` transient, 454 to 512 s of ngspice analysis time a corner on one thread, and the whole `.ci/run` took 25.4 minutes and 129 CPU-minutes on 8 cores, with the machine shared with other runs.
 
@@ -66,11 +69,13 @@ make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
+`make ctrl-tb` runs the controller's Icarus testbench alone, and `make flow` places and routes the controller under `build/flow` (`make flow-png` then draws `doc/controller_layout.png`). The controller expects a repeated PRBS7 preamble (x^7 + x^6 + 1) at 100 Mb/s during training. Calibration takes 441 bits and calibration with training 12,698 to 15,913 bits, 159 us at most at 100 Mb/s (`doc/controller.rst`).
+
 Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset, before and after the calibration search on the same die, and reads the residual of the tt samples again at -40 and 105 C. Their records are in `doc/crossings.rst` and `doc/yield.rst`. `make code-map` (with `MAP_BITRATE` and `MAP_CORNERS`) and `make long-pattern` run the model's records, kept in `doc/code_map.rst`.
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. haber-lume is at SIGNOFF OPEN today. Every row of the specification is met, and so are the project's own rows, those of the calibrated mode included. The five locked rows of the controller fail because the controller is not built yet, and stand in the pending list. The list also names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), and two budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz) and the follower's output resistance at ss_cold (155 against 150 ohm). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, Icarus Verilog, Yosys with slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `.ci/run` installs Debian's Icarus Verilog where the machine has none, and stops with a message when any other of these is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. Every row of the specification is met, and so are the project's own rows and the five locked rows of the controller. The pending list names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), and two budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz) and the follower's output resistance at ss_cold (155 against 150 ohm). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
 
 ## Layout of the repository
 
@@ -79,12 +84,15 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer`, `cal_mux`, `trim_dac` and the top `haber_lume` |
 | `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
 | `model/` | `haber_lume.va`, the Verilog-A model of the chain |
-| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`) and the datasheet script |
+| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`, `ctrl_tb`) and the datasheet script |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
 | `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
 | `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`), which include `signoff/haber_lume.toml` |
+| `rtl/` | `haber_lume_ctrl.sv`, the controller |
+| `tb/` | The controller's Icarus testbench `ctrl_tb.sv` and the chain's behavioural stand-in `chain_standin.sv` |
+| `flow/` | The controller's OpenROAD flow: `config.mk`, `constraint.sdc`, the flow's hook scripts, `ctrl_flow.py` (`make flow`) and `ctrl_png.py` |
 | `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the crossings, yield and code-map records, and notes on design failures |
+| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the controller, the crossings, yield and code-map records, and notes on design failures |
 
 ## Benches
 
