@@ -59,8 +59,9 @@ Pins
      - An edge of the chosen eye reached the search window or the DAC's end,
        so eye_lsb is a lower bound
 
-The table of the plan has no ``clamped`` pin. We added it because a clamped
-edge must be visible to the system that reads eye_lsb.
+The port table of *haber-lume architecture* (section Trained mode) lists no
+``clamped`` pin. We added it because a clamped edge must be visible to the
+system that reads eye_lsb.
 
 Calibration
 -----------
@@ -93,7 +94,7 @@ each code from 0 to 7 the controller:
   because an all-zero register would predict zeros for ever. A failed load
   or period is tried once more, and a code that fails twice has no eye,
 - finds by binary search the largest offset above the calibrated trim, and
-  then below it, at which one whole period arrives without error. The search
+  then below it, at which a whole period passes the same check. The search
   stays inside +/-45 steps (48 mV at 1.07 mV a step) and inside the DAC's
   +/-127. An edge that reaches either limit is marked clamped, and
 - records the eye as the span between the two edges and its centre.
