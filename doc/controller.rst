@@ -45,7 +45,8 @@ Pins
      - To cal, high during calibration
    * - trim_sign, trim[6:0]
      - out
-     - To trim_sign and trim0..trim6, registered
+     - To trim_sign and trim0..trim6. They pass the same output register
+       as cal, so cal falls with the calibrated trim in place
    * - busy, done, fail
      - out
      - Status. done with fail low means that a trim (and after training a
@@ -85,7 +86,7 @@ Training
 Training follows calibration with cal low and the preamble at the input. For
 each code from 0 to 7 the controller:
 
-- sets the code and the calibrated trim and waits for the Gm-C lead to
+- sets the code and the calibrated trim and waits for the equalizer to
   settle,
 - loads seven sampled bits into a PRBS7 checker (x^7 + x^6 + 1), which then
   runs free and predicts every following bit,
@@ -105,7 +106,10 @@ steps of the widest, because each edge is floored to a step and a lower code
 has the wider bandwidth. The trim is set to the middle of that eye, which
 also takes out the TIA's offset, present during training and absent during
 calibration. If no code has an eye, fail rises, code returns to code_in and
-the calibrated trim stays.
+the calibrated trim stays. A calibration alone after a training keeps the
+trained code but replaces the centred trim with the calibrated one, so a
+change of temperature calls for train_req rather than cal_req when the
+TIA's offset matters.
 
 Timing in bits
 --------------
@@ -133,7 +137,7 @@ Timing in bits
 A trial is one search step, the 4 bits for the trim to settle through the
 output register and the synchronizer, the 127-bit period and one bit to
 judge it. The binary search over 46 offsets takes five or six trials,
-depending on its path. The bench's training cases took 12,965 to 14,428 bits
+depending on its path. The bench's training cases took 12,832 to 14,561 bits
 (``ctrl_tb``, see below).
 
 Parameters
@@ -148,11 +152,11 @@ Parameters
      - Reason
    * - CAL_SETTLE
      - 64 bits
-     - The lead's slowest time constant is about 20 ns at code 7, so 640 ns
-       is 32 of them
+     - The equalizer's slowest time constant is about 20 ns at code 7, so
+       640 ns is 32 of them
    * - TRIM_SETTLE
      - 4 bits
-     - The trim enters at op,on after the lead and settles in ns. The
+     - The trim enters at op,on after the equalizer and settles in ns. The
        output register and the synchronizer take three clocks
    * - VOTES
      - 16
@@ -164,7 +168,7 @@ Parameters
        spread
    * - CODE_SETTLE
      - 64 bits
-     - As CAL_SETTLE, since a code change moves Ca and the lead's pole
+     - As CAL_SETTLE, since a code change moves Ca and the equalizer's pole
    * - LOCK_TRIES
      - 2
      - A bit error while loading costs one more load, not the code
@@ -199,7 +203,7 @@ and height in trim steps and an input offset. Each decision gets seeded
 Gaussian noise of two steps rms. With cal high dout is the sign of the offset
 less the trim. With cal low dout is the preamble bit while the trim lies
 inside the eye, and otherwise a seeded random bit. For 24 bits after each
-code or cal change dout is random, to model the settling lead. The default
+code or cal change dout is random, to model the settling equalizer. The default
 eyes are 30 to 66 steps high, with code 1 the widest.
 
 The bench runs every case on its own fixed seed and prints each outcome,
@@ -228,13 +232,13 @@ that leaves the window around the calibrated trim. The outcome below is from
    * - widest_code
      - Offset 12.3 steps: code 1, trim within two steps of its centre, at
        most 20,000 bits
-     - pass, code 1, trim 9 against 8.3, 14,428 bits
+     - pass, code 1, trim 8 against 8.3, 14,561 bits
    * - die_plus_60mV
      - Offset +56.1 steps (60 mV)
      - pass, code 1, trim 52 against 52.1
    * - die_minus_60mV
      - Offset -56.1 steps
-     - pass, code 1, trim -60 against -60.1
+     - pass, code 1, trim -61 against -60.1
    * - tie_to_lower_code
      - Codes 2 and 3 one step apart (61 and 62), the rest narrower: code 2
      - pass, code 2, trim -6 against -6.6
@@ -326,7 +330,7 @@ The final figures are read from the routed database and its extracted
 parasitics at both corners, with propagated clocks and a 5% derate
 (``flow/ctrl_report.tcl``). The run below is ``signoff sim
 signoff/haber_lume.toml ctrl_flow --corner tt`` on the committed RTL. It
-took 4.7 minutes and 7.6 CPU-minutes on two threads.
+took 4.3 minutes and 7.5 CPU-minutes on two threads.
 
 .. list-table::
    :header-rows: 1
@@ -336,11 +340,11 @@ took 4.7 minutes and 7.6 CPU-minutes on two threads.
      - Slow
      - Fast
    * - Worst setup slack at 200 MHz, 5% derate
-     - 0.468 ns
-     - 2.799 ns
+     - 0.306 ns
+     - 2.819 ns
    * - Worst hold slack, 5% derate
-     - 0.254 ns
-     - 0.108 ns
+     - 0.291 ns
+     - 0.121 ns
    * - Total negative slack, setup and hold
      - 0
      - 0
@@ -351,18 +355,18 @@ took 4.7 minutes and 7.6 CPU-minutes on two threads.
      - 0 and 0
      -
    * - Cells, of which logic (fill)
-     - 7,223, 2,415 (4,808)
+     - 6,904, 2,235 (4,669)
      -
    * - Flip-flops
-     - 305
+     - 306
      -
    * - Core and die area
-     - 88,169 um2 and 112,040 um2
+     - 85,642 um2 and 108,643 um2
      -
 
-The worst setup path runs from the edge search's low register through the
-sum of the two edges into a code's stored eye. The eight codes' eyes,
-centres and flags take 136 of the 305 flip-flops. The core is placed at 40%
+The worst setup path runs from the edge search's upper edge through the
+centre's arithmetic into a code's stored centre. The eight codes' eyes,
+centres and flags take 136 of the 306 flip-flops. The core is placed at 40%
 utilization. The flow's ``make lvs`` is not run, because it fails as
 installed. The DRC figure is the detailed router's own count, and the routed
 GDS has not been run through the kit's KLayout DRC deck, since the logic has

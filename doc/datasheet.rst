@@ -182,7 +182,7 @@ the widest eye and sets the trim to that eye's middle. Without a preamble,
 with a steady input or with a clock on the transitions it raises fail and
 keeps code_in and the calibrated trim. The logic meets timing at 200 MHz at
 the slow and fast logic corners with a 5% derate, and the routed block holds
-2,415 logic cells on 0.088 mm2 of core (``ctrl_flow``). The design, its
+2,235 logic cells on 0.086 mm2 of core (``ctrl_flow``). The design, its
 testbench and its flow are described in ``doc/controller.rst``.
 
 .. list-table::

@@ -219,7 +219,7 @@ reason.
        the Gm-C lead's output before the trip point reaches the end codes (note
        *The trip point leaves the input range near the trim's end codes*).
        ``ctrl_tb`` (row ``ctrl_bench``): the dies at +60 and -60 mV train to
-       code 1 with trims 52 and -60 against eye centres of 52.1 and -60.1, ``eye_beyond_window``
+       code 1 with trims 52 and -61 against eye centres of 52.1 and -60.1, ``eye_beyond_window``
        and ``edge_past_dac_end`` end clamped, and a watcher finds no trial
        outside the window. Open: ``training`` on the model with that
        offset comes with the loops closed through the controller.

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module haber_lume_ctrl #(
-    parameter int CAL_SETTLE  = 64, // bits after cal rises, 32 lead time constants at code 7
+    parameter int CAL_SETTLE  = 64, // bits after cal rises, 32 equalizer time constants at code 7
     parameter int TRIM_SETTLE = 4,  // bits after a trim step: output register, synchronizer, the DAC's ns
     parameter int VOTES       = 16, // samples a calibration decision, input noise is about two steps
     parameter int FINE_VOTES  = 64, // samples at the result and its neighbours, a step is 3 spreads
@@ -83,6 +83,7 @@ module haber_lume_ctrl #(
     state_t            state;
     logic              cal_prev, train_prev;
     logic              training;
+    logic              calibrating;
     logic              use_trained;
     logic [8:0]        count;
     logic [6:0]        votes_high;
@@ -195,7 +196,7 @@ module haber_lume_ctrl #(
             centre_of      <= '0;
             clamp_of       <= '0;
             widest         <= '0;
-            cal            <= 1'b0;
+            calibrating    <= 1'b0;
             busy           <= 1'b0;
             done           <= 1'b0;
             fail           <= 1'b0;
@@ -224,7 +225,7 @@ module haber_lume_ctrl #(
                         fail          <= 1'b0;
                         clamped       <= 1'b0;
                         eye_lsb       <= '0;
-                        cal           <= 1'b1;
+                        calibrating   <= 1'b1;
                         cal_sign      <= 1'b0;
                         cal_magnitude <= '0;
                         trim_value    <= '0;
@@ -282,7 +283,7 @@ module haber_lume_ctrl #(
                             default: begin
                                 cal_trim   <= distance < fine_distance ? trim_value : fine_trim;
                                 trim_value <= distance < fine_distance ? trim_value : fine_trim;
-                                cal        <= 1'b0;
+                                calibrating <= 1'b0;
                                 if (training) begin
                                     use_trained <= 1'b1;
                                     code_try    <= '0;
@@ -433,12 +434,15 @@ module haber_lume_ctrl #(
             endcase
         end
 
-    // REGISTERED TRIM PINS
+    // REGISTERED CAL AND TRIM PINS
+    // cal passes the same register as the trim, so it falls with the calibrated trim in place.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
+            cal       <= 1'b0;
             trim_sign <= 1'b0;
             trim      <= '0;
         end else begin
+            cal       <= calibrating;
             trim_sign <= trim_value < 0;
             trim      <= trim_value < 0 ? 7'(-trim_value) : 7'(trim_value);
         end

@@ -26,7 +26,7 @@ module chain_standin (
     real     centre [8];          // eye centre less the offset, steps
     real     height [8];          // vertical eye, steps
     int      seed         = 1;
-    int      settle_bits  = 24;   // lead settling after a code or cal change
+    int      settle_bits  = 24;   // equalizer settling after a code or cal change
 
     logic [6:0] lfsr = 7'h7f;
     logic       bit_now, bit_before;

@@ -48,11 +48,7 @@ module ctrl_tb;
 
     always @(posedge cal) cal_rises++;
 
-    // The trim pins follow cal by one register.
-    always @(negedge cal) begin
-        @(posedge clk);
-        #1 calibrated = trim_value();
-    end
+    always @(negedge cal) calibrated = trim_value();
 
     // Every output must be known from the first reset on.
     always @(negedge clk)
