@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # KLayout runs at once (parallel fault builds) break each other. Each run gets its own.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
-.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png follower-sweep crossings yield code-map long-pattern datasheet clean
+.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png flow-power follower-sweep crossings yield code-map long-pattern datasheet clean
 
 setup: $(BIN)/pytest
 
@@ -61,6 +61,10 @@ flow:
 # doc/controller_layout.png from the last make flow
 flow-png:
 	$(PYTHON) flow/ctrl_png.py
+
+# Power estimate of the last make flow, busy and idle, typical corner at 100 MHz
+flow-power:
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} openroad -no_init -no_splash -exit flow/ctrl_power.tcl
 
 # doc/datasheet_*.png, datasheet_table.rst and datasheet_noise.rst from the folder of a signoff run
 RUN ?= build/signoff/haber_lume

@@ -198,7 +198,8 @@ Testbench
 ---------
 
 ``tb/ctrl_tb.sv`` drives the controller from ``tb/chain_standin.sv``, a
-behavioural stand-in for the chain. The stand-in has, per code, an eye centre
+behavioural stand-in for the chain. The clock gate is simulated from the
+kit's own Verilog model of sg13g2_lgcp_1. The stand-in has, per code, an eye centre
 and height in trim steps and an input offset. Each decision gets seeded
 Gaussian noise of two steps rms. With cal high dout is the sign of the offset
 less the trim. With cal low dout is the preamble bit while the trim lies
@@ -279,6 +280,9 @@ that leaves the window around the calibrated trim. The outcome below is from
    * - request_while_busy
      - cal_req and train_req pulsed after 5,000 bits: no second calibration
      - pass, code 1
+   * - clock_stopped_idle
+     - No edge of the gated clock in 1,000 idle bits after the last case
+     - pass
    * - no_unknown_output
      - No clock with an x or z output from the first reset on
      - pass
@@ -328,9 +332,9 @@ sign-off tool's notes on closing a stock flow for this kit:
 
 The final figures are read from the routed database and its extracted
 parasitics at both corners, with propagated clocks and a 5% derate
-(``flow/ctrl_report.tcl``). The run below is ``signoff sim
-signoff/haber_lume.toml ctrl_flow --corner tt`` on the committed RTL. It
-took 4.3 minutes and 7.5 CPU-minutes on two threads.
+(``flow/ctrl_report.tcl``). The run below is ``make flow`` on the committed
+RTL, the script that the bench ``ctrl_flow`` runs. It took 4.5 minutes and
+7.4 CPU-minutes on two threads.
 
 .. list-table::
    :header-rows: 1
@@ -340,11 +344,11 @@ took 4.3 minutes and 7.5 CPU-minutes on two threads.
      - Slow
      - Fast
    * - Worst setup slack at 200 MHz, 5% derate
-     - 0.306 ns
-     - 2.819 ns
+     - 0.450 ns
+     - 2.823 ns
    * - Worst hold slack, 5% derate
-     - 0.291 ns
-     - 0.121 ns
+     - 0.189 ns
+     - 0.077 ns
    * - Total negative slack, setup and hold
      - 0
      - 0
@@ -355,18 +359,19 @@ took 4.3 minutes and 7.5 CPU-minutes on two threads.
      - 0 and 0
      -
    * - Cells, of which logic (fill)
-     - 6,904, 2,235 (4,669)
+     - 6,972, 2,363 (4,609)
      -
-   * - Flip-flops
-     - 306
+   * - Flip-flops and clock gates
+     - 298 and 1
      -
    * - Core and die area
-     - 85,642 um2 and 108,643 um2
+     - 85,362 um2 and 108,034 um2
      -
 
-The worst setup path runs from the edge search's upper edge through the
-centre's arithmetic into a code's stored centre. The eight codes' eyes,
-centres and flags take 136 of the 306 flip-flops. The core is placed at 40%
+The worst setup path runs from the edge search's low register through the
+trial trim's saturating sum into the trim register, and the worst hold path
+is the dout synchronizer's second flop at the fast corner. The eight codes'
+eyes, centres and flags hold 136 bits. The core is placed at 40%
 utilization. The flow's ``make lvs`` is not run, because it fails as
 installed. The DRC figure is the detailed router's own count, and the routed
 GDS has not been run through the kit's KLayout DRC deck, since the logic has
@@ -376,3 +381,24 @@ no sign-off configuration of its own.
    :width: 60%
 
    The routed controller (``make flow`` then ``make flow-png``).
+
+Clock gate and power
+--------------------
+
+The logic's clock passes an integrated clock gate (sg13g2_lgcp_1, which the
+platform keeps out of synthesis but which can be instantiated), opened from a
+request until the report is out. Only the reset synchronizer, the two request
+flops and the tree up to the gate run on the free clock. The dout
+synchronizer is gated too, so its first two samples after a request are
+stale, which the 64-bit settling wait covers.
+
+``make flow-power`` (``flow/ctrl_power.tcl``) estimates the power of the
+routed block at the typical corner and 100 MHz, vectorless, with dout
+toggling half the time and the other inputs still. Busy, the block draws
+about 3.3 mW, half of it in the flip-flops' clock pins and half in the clock
+tree. Idle, with the gate closed, the free part draws about 0.25 mW, most of
+it in the tree's delay buffers that balance the free flops against the gated
+ones. A training lasts at most 159 us, so the busy figure matters only while
+training. Both figures are estimates from the run above, not a simulation
+with activity from the bench, and neither is part of the chain's own power
+row, which measures the chain's supply alone.

@@ -182,7 +182,11 @@ the widest eye and sets the trim to that eye's middle. Without a preamble,
 with a steady input or with a clock on the transitions it raises fail and
 keeps code_in and the calibrated trim. The logic meets timing at 200 MHz at
 the slow and fast logic corners with a 5% derate, and the routed block holds
-2,235 logic cells on 0.086 mm2 of core (``ctrl_flow``). The design, its
+2,363 logic cells on 0.085 mm2 of core (``ctrl_flow``). Its clock is gated
+while it is idle. A vectorless estimate of the routed block at the typical
+corner and 100 MHz gives about 3.3 mW while it calibrates or trains and
+0.25 mW idle (``make flow-power``), which the chain's power row does not
+include. The design, its
 testbench and its flow are described in ``doc/controller.rst``.
 
 .. list-table::

@@ -6,6 +6,11 @@ import sys
 from pathlib import Path
 
 SOURCES = ["rtl/haber_lume_ctrl.sv", "tb/chain_standin.sv", "tb/ctrl_tb.sv"]
+# the clock gate's model, from the kit
+CELL_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
+# Icarus warns about the kit's own models (implicit wires, ifnone timing paths), which the
+# project does not edit; a warning on a project file still stops the bench.
+KIT_NOTICE = re.compile(r"^\S*/sg13g2_stdcell/verilog/sg13g2_\w+\.v:\d+: (warning|sorry): ")
 FIGURES = ("cases", "listed_misses", "preamble_bits", "failures")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+)\s*$", re.MULTILINE)
 
@@ -23,16 +28,31 @@ def read_figures(log):
     return {name: int(found[name]) for name in FIGURES}
 
 
+def cell_models():
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    missing = [name for name in CELL_MODELS if not (folder / name).is_file()]
+    if missing:
+        raise BenchError(f"the kit's cell models {', '.join(missing)} are not in {folder}")
+    return [str(folder / name) for name in CELL_MODELS]
+
+
+def compiler_errors(stderr):
+    """Lines of iverilog's output other than its known notices on the kit's models."""
+    return [line for line in stderr.splitlines() if line.strip() and not KIT_NOTICE.match(line.strip())]
+
+
 def run(work, sources=SOURCES, defines=()):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
+    sources = [*sources, *cell_models()]
     work.mkdir(parents=True, exist_ok=True)
     image = work / "ctrl_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-Wall", *[f"-D{name}" for name in defines], "-o", str(image),
                             *sources], capture_output=True, text=True)
-    if build.returncode or build.stderr.strip():
-        raise BenchError(f"iverilog: {build.stderr.strip() or 'exit ' + str(build.returncode)}")
+    errors = compiler_errors(build.stderr)
+    if build.returncode or errors:
+        raise BenchError(f"iverilog: {chr(10).join(errors) or 'exit ' + str(build.returncode)}")
     bench = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     log = bench.stdout + bench.stderr
     (work / "ctrl_tb.log").write_text(log)

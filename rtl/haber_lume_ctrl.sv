@@ -47,6 +47,17 @@ module haber_lume_ctrl #(
         REPORT
     } state_t;
 
+    // CLOCK GATE
+    // The logic's clock runs only from a request to the report. About 300 flip-flops on a free
+    // 100 MHz clock would draw about 3 mW, as much as the whole chain.
+    logic clk_gated;
+    state_t state;
+    logic cal_prev, train_prev;
+    wire  start_cal   = cal_req & ~cal_prev;
+    wire  start_train = train_req & ~train_prev;
+
+    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(state != IDLE || start_cal || start_train), .GCLK(clk_gated));
+
     // RESET AND INPUT SYNCHRONIZERS
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -58,7 +69,7 @@ module haber_lume_ctrl #(
         else        reset_sync <= {reset_sync[0], 1'b1};
     assign reset_n = reset_sync[1];
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clk_gated or negedge reset_n)
         if (!reset_n) dout_sync <= '0;
         else          dout_sync <= {dout_sync[0], dout};
     assign rx = dout_sync[1];
@@ -80,8 +91,6 @@ module haber_lume_ctrl #(
     endfunction
 
     // STATE
-    state_t            state;
-    logic              cal_prev, train_prev;
     logic              training;
     logic              calibrating;
     logic              use_trained;
@@ -123,8 +132,6 @@ module haber_lume_ctrl #(
     logic [7:0]              clamp_of;
     logic [6:0]              widest;
 
-    wire start_cal   = cal_req & ~cal_prev;
-    wire start_train = train_req & ~train_prev;
     wire voted_high  = votes_high > VOTES / 2;
     wire [8:0] vote_end = state == CAL_FINE ? 9'(TRIM_SETTLE + FINE_VOTES) : 9'(TRIM_SETTLE + VOTES);
     wire [6:0] distance = votes_high > FINE_VOTES / 2 ? votes_high - 7'(FINE_VOTES / 2)
@@ -157,11 +164,19 @@ module haber_lume_ctrl #(
     assign good  = !errored && ones == ONES;
     assign code  = use_trained ? code_trained : code_in;
 
+    // REQUEST EDGES, ON THE FREE CLOCK
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
+            cal_prev   <= 1'b1;
+            train_prev <= 1'b1;
+        end else begin
+            cal_prev   <= cal_req;
+            train_prev <= train_req;
+        end
+
+    always_ff @(posedge clk_gated or negedge reset_n)
+        if (!reset_n) begin
             state          <= IDLE;
-            cal_prev       <= 1'b1;
-            train_prev     <= 1'b1;
             training       <= 1'b0;
             use_trained    <= 1'b0;
             count          <= '0;
@@ -203,9 +218,6 @@ module haber_lume_ctrl #(
             clamped        <= 1'b0;
             eye_lsb        <= '0;
         end else begin
-            cal_prev   <= cal_req;
-            train_prev <= train_req;
-
             // calibration votes, judged once count reaches vote_end
             if ((state == CAL_VOTE || state == CAL_FINE) && count < vote_end) begin
                 if (count >= TRIM_SETTLE) votes_high <= votes_high + rx;
@@ -436,7 +448,7 @@ module haber_lume_ctrl #(
 
     // REGISTERED CAL AND TRIM PINS
     // cal passes the same register as the trim, so it falls with the calibrated trim in place.
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clk_gated or negedge reset_n)
         if (!reset_n) begin
             cal       <= 1'b0;
             trim_sign <= 1'b0;

@@ -46,6 +46,9 @@ module ctrl_tb;
 
     always @(posedge clk) if (busy) busy_bits++;
 
+    int gated_edges;
+    always @(posedge dut.clk_gated) gated_edges++;
+
     always @(posedge cal) cal_rises++;
 
     always @(negedge cal) calibrated = trim_value();
@@ -257,6 +260,12 @@ module ctrl_tb;
                 train_req = 1'b0;
             end
         join
+
+        // the logic's clock stops once the report is out
+        gated_edges = 0;
+        repeat (1000) @(negedge clk);
+        record("clock_stopped_idle", gated_edges == 0 && !busy,
+               $sformatf("%0d gated clock edges in 1000 idle bits", gated_edges));
 
         record("no_unknown_output", unknown_seen == 0, $sformatf("%0d clock cycles with an unknown output", unknown_seen));
 

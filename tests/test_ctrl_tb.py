@@ -36,3 +36,14 @@ def test_a_bench_that_stops_early_is_an_error(tmp_path):
                        "endmodule\n")
     with pytest.raises(BenchError):
         ctrl_tb.run(tmp_path / "work", sources=[str(stopped)])
+
+
+def test_notices_on_the_kit_models_pass_and_others_stop_the_bench():
+    stderr = (
+        "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v:44: sorry: ifnone with an "
+        "edge-sensitive path is not supported.\n"
+        "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v:3101: warning: implicit definition "
+        "of wire 'n1'.\n"
+        "tb/ctrl_tb.sv:12: warning: implicit definition of wire 'clok'.\n"
+    )
+    assert ctrl_tb.compiler_errors(stderr) == ["tb/ctrl_tb.sv:12: warning: implicit definition of wire 'clok'."]

@@ -15,7 +15,7 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9), except the three rows of the controller, which come from `signoff sim signoff/haber_lume.toml ctrl_tb` and `ctrl_flow` on the RTL as committed with them. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
+Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9), except the rows of the controller, which come from `make ctrl-tb`, `make flow` and `make flow-power` on the RTL as committed with them. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
@@ -48,8 +48,9 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | trim_dac's supply current (project row) | at most 50 uA | 27.6 uA | 29.0 uA, ff_cold |
 | trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.85 LSB | 0.69 LSB, tt sample 6 |
 | Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | 1 of 20, 0 of 20 | 2 of 20, 0 of 20 (ff_cold) |
-| Controller testbench, failing cases against the chain's stand-in (`ctrl_tb`; one listed miss apart) | 0 | 0 of 20 | |
-| Controller setup and hold slack at 200 MHz, slow and fast logic corners, 5% derate (`ctrl_flow`) | at least 0 ns | | 0.306 ns setup (slow), 0.121 ns hold (fast) |
+| Controller testbench, failing cases against the chain's stand-in (`ctrl_tb`; one listed miss apart) | 0 | 0 of 21 | |
+| Controller setup and hold slack at 200 MHz, slow and fast logic corners, 5% derate (`ctrl_flow`) | at least 0 ns | | 0.450 ns setup (slow), 0.077 ns hold (fast) |
+| Controller power at 100 MHz, typical, busy and idle (`make flow-power`, vectorless estimate on the routed block) | | 3.3 mW, 0.25 mW | |
 | Controller routing DRC and antenna violations (`ctrl_flow`) | 0 | 0, 0 | |
 
 The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit c66d30b the longest bench was the `ber` transient, 439 to 482 s of ngspice analysis time a corner on one thread, the controller's flow (`ctrl_flow`) took 302 s and 7.3 CPU-minutes on two threads, and the whole `.ci/run` took 20.5 minutes and 136.4 CPU-minutes (user plus system) on 8 cores.
