@@ -53,7 +53,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Controller power at 100 MHz, typical, busy and idle (`make flow-power`, vectorless estimate on the routed block) | | 3.3 mW, 0.25 mW | |
 | Controller routing DRC and antenna violations (`ctrl_flow`) | 0 | 0, 0 | |
 
-The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit c66d30b the longest bench was the `ber` transient, 439 to 482 s of ngspice analysis time a corner on one thread, the controller's flow (`ctrl_flow`) took 302 s and 7.3 CPU-minutes on two threads, and the whole `.ci/run` took 20.5 minutes and 136.4 CPU-minutes (user plus system) on 8 cores.
+The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit 19643c9 the longest bench was the `ber` transient, 428 to 468 s of ngspice analysis time a corner on one thread, the controller's flow (`ctrl_flow`) took 331 s and 8.0 CPU-minutes on two threads, and the whole `.ci/run` took 20.6 minutes and 137.7 CPU-minutes (user plus system) on 8 cores.
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
