@@ -12,21 +12,26 @@ TRIM_PINS = [f"trim{bit}" for bit in range(7)]
 EYE_PINS = [f"eye{bit}" for bit in range(8)]
 
 
-def compile_logic(folder, bit_time, tx_delay, rx_delay):
+def compile_logic(folder, bit_time, tx_delay, rx_phases):
     """Compile the wrapper, the controller and the kit's clock-gate model into folder/ctrl_cosim.
 
-    The bit time and the first edges of the transmitter's and the receiver's clocks, in
-    seconds, become the wrapper's parameters.
+    The bit time, the transmitter's first clock edge and the receiver's edge after each
+    transmitter edge for each code (eight values), in seconds, become the wrapper's parameters.
 
     The kit's model file holds every cell, so the wrapper is named as the only root: without
     -s, d_cosim takes another root module's ports and the logic never sees its pins.
     """
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / TOP
-    clocks = {"BIT_NS": bit_time, "TX_DELAY_NS": tx_delay, "RX_DELAY_NS": rx_delay}
+    if len(rx_phases) != 8:
+        raise BenchError(f"{len(rx_phases)} receiver phases, not one a code")
+    clocks = {"BIT_NS": bit_time, "TX_DELAY_NS": tx_delay,
+              **{f"RX_PHASE{code}_NS": phase for code, phase in enumerate(rx_phases)}}
     for name, value in clocks.items():
         if not 0 <= value < 1e-6:
             raise BenchError(f"{name} of {value} s is no clock time")
+        if name.startswith("RX_PHASE") and value >= bit_time:
+            raise BenchError(f"{name} of {value} s is not within one bit")
     parameters = [f"-P{TOP}.{name}={value * 1e9:.6f}" for name, value in clocks.items()]
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", TOP, *parameters, "-o", str(image),
                             *[str(ROOT / name) for name in SOURCES], *cell_models()],

@@ -22,9 +22,6 @@ PERIOD = 127
 MAX_PREAMBLE_BITS = 16000
 RESET_AT = 50e-9
 TRAIN_AT = 200e-9
-# a bit is centred on its leading edge one 10 ps bridge and half its 1 ns edge after its clock edge
-BRIDGES = 10e-12
-TX_EDGE = 1e-9
 # bits read after done rises: the pins settle, then one whole PRBS7 period is counted
 SETTLE_BITS = 4
 PHASE_PERIODS = 3
@@ -36,9 +33,9 @@ STATUS_PINS = ("done", "fail", "clamped", "busy")
 @dataclass
 class Clock:
     tx_delay: float  # first transmitter clock edge
-    rx_delay: float  # first receiver clock edge, at the eye's centre
-    latency_bits: int
-    phase_ui: float
+    tx_offset: float  # from a transmitter edge to the middle of the channel input's transition
+    phases: dict  # receiver edge after each transmitter edge, by code, at the centre of dout's eye
+    errors: dict  # of each code without offset, in the run that placed its edge
 
 
 @dataclass
@@ -56,9 +53,9 @@ class Outcome:
     cpu_s: float
 
 
-def bit_start(clock_tx_delay, index, bit_time):
-    """Time at which bit `index` of the preamble is centred on its leading edge at the channel's input."""
-    return clock_tx_delay + BRIDGES + TX_EDGE / 2 + index * bit_time
+def bit_start(clock, index, bit_time):
+    """Middle of the transition that begins bit `index` at the channel's input."""
+    return clock.tx_delay + clock.tx_offset + index * bit_time
 
 
 def read_pins(log, threshold):
@@ -97,30 +94,53 @@ def cpu_seconds(log):
     return float(found[0])
 
 
-def run_deck(setup, name, values, clock_times):
-    cosim.compile_logic(setup.folder / name, *clock_times)
+def run_deck(setup, name, values, bit_time, tx_delay, rx_phases):
+    cosim.compile_logic(setup.folder / name, bit_time, tx_delay, rx_phases)
     folder = setup.run(name, TEMPLATE, values, osdi=[OSDI])
     return folder, read_raw(folder / "training.raw")[0], (folder / "run.log").read_text()
 
 
-def place_clock(setup, params, values, bit_time):
-    """Receiver clock edge at the centre of dout's eye, from a run of code_in without a request."""
+def transition_offset(time, difference, tx_delay, bit_time):
+    """Mean delay from the transmitter's clock edges to the zero crossings of tx_p - tx_n."""
+    high = difference > 0
+    index = np.nonzero(high[1:] != high[:-1])[0]
+    if len(index) < 2:
+        raise MeasureError("the transmitter's output never switches")
+    crossing = time[index] - difference[index] * (time[index + 1] - time[index]) / (difference[index + 1] - difference[index])
+    angle = 2 * np.pi * (((crossing - tx_delay) / bit_time) % 1.0)
+    return float(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) % 1.0 * bit_time)
+
+
+def place_clock(setup, values, bit_time):
+    """Receiver edge at the centre of dout's eye for each code, from runs without a request.
+
+    The phase comes from dout's crossings, which a clock recovery also follows where a
+    code loses bits.
+    """
     tx_delay = bit_time / 2
-    run = {**values, "chain_offset": 0.0, "train_at": 1.0,
-           "tstop": (PHASE_PERIODS * PERIOD + MAX_LATENCY_BITS + 4) * bit_time}
-    _, plot, _ = run_deck(setup, "clock", run, (bit_time, tx_delay, bit_time / 2))
-    start = bit_start(tx_delay, PERIOD, bit_time)
-    count = count_errors(plot.scale, plot["v(dout)"], setup.vdd / 2, prbs7(), bit_time, start, MAX_LATENCY_BITS)
-    if count.errors:
-        raise MeasureError(f"code_in loses {count.errors} bits without offset, so no eye centre can be placed")
-    centre = bit_start(tx_delay, 0, bit_time) + (count.latency_bits + count.phase_ui) * bit_time
-    return Clock(tx_delay, centre % bit_time, count.latency_bits, count.phase_ui)
+    offsets, phases, errors = [], {}, {}
+    for code in range(8):
+        run = {**values, "code_in": code, "chain_offset": 0.0, "train_at": 1.0,
+               "tstop": (PHASE_PERIODS * PERIOD + MAX_LATENCY_BITS + 4) * bit_time}
+        _, plot, _ = run_deck(setup, f"clock_code{code}", run, bit_time, tx_delay, [bit_time / 2] * 8)
+        time = np.real(plot.scale)
+        offset = transition_offset(time, np.real(plot["v(tx_p)"] - plot["v(tx_n)"]), tx_delay, bit_time)
+        start = tx_delay + offset + PERIOD * bit_time
+        count = count_errors(time, np.real(plot["v(dout)"]), setup.vdd / 2, prbs7(), bit_time, start,
+                             MAX_LATENCY_BITS)
+        offsets.append(offset)
+        phases[code] = (offset + count.phase_ui * bit_time) % bit_time
+        errors[code] = count.errors
+    if max(offsets) - min(offsets) > 1e-12:
+        raise MeasureError(f"the transmitter's delay differs between runs: {min(offsets):.4g} to {max(offsets):.4g} s")
+    return Clock(tx_delay, offsets[0], phases, errors)
 
 
 def train(setup, values, clock, bit_time):
     tstop = TRAIN_AT + (MAX_PREAMBLE_BITS + 2 * PERIOD + MAX_LATENCY_BITS + SETTLE_BITS) * bit_time
     run = {**values, "reset_at": RESET_AT, "train_at": TRAIN_AT, "tstop": tstop}
-    _, plot, log = run_deck(setup, "training", run, (bit_time, clock.tx_delay, clock.rx_delay))
+    rx_phases = [clock.phases[code] for code in range(8)]
+    _, plot, log = run_deck(setup, "training", run, bit_time, clock.tx_delay, rx_phases)
     threshold = setup.vdd / 2
     pins = read_pins(log, threshold)
     time = np.real(plot.scale)
@@ -129,21 +149,25 @@ def train(setup, values, clock, bit_time):
         raise MeasureError(f"done never rose within {MAX_PREAMBLE_BITS} bits of the request")
 
     # one whole period from the first bit after the pins settle
-    first = int(np.ceil((done_at - bit_start(clock.tx_delay, 0, bit_time)) / bit_time)) + SETTLE_BITS
+    first = int(np.ceil((done_at - bit_start(clock, 0, bit_time)) / bit_time)) + SETTLE_BITS
     sent = np.roll(prbs7(), -(first % PERIOD))
     count = count_errors(time, np.real(plot["v(dout)"]), threshold, sent, bit_time,
-                         bit_start(clock.tx_delay, first, bit_time), MAX_LATENCY_BITS)
+                         bit_start(clock, first, bit_time), MAX_LATENCY_BITS)
     return Outcome(pins["code"], pins["trim"], pins["eye_lsb"], pins["done"], pins["fail"], pins["clamped"],
                    pins["busy"], done_at, count.errors, count.bits, cpu_seconds(log))
 
 
-def code_eyes(setup, params, pole, bitrate):
-    """Each code's vertical eye at op,on in mV, as the code map measures it."""
-    eyes = {}
+def code_map_row(setup, params, pole, bitrate):
+    """Each code's vertical eye at op,on in mV and its errors at dout, as the code map measures them.
+
+    The map runs without offset or trim. A static shift at op,on moves neither the eye's
+    height nor, once calibrated, the decision, so its eyes stand for the trained die's.
+    """
+    eyes, errors = {}, {}
     for code in range(8):
-        _, eye = receive(setup, params, code, pole, f"eye_code{code}", bitrate)
-        eyes[code] = eye.height * 1e3
-    return eyes
+        dout, eye = receive(setup, params, code, pole, f"eye_code{code}", bitrate)
+        eyes[code], errors[code] = eye.height * 1e3, dout.errors
+    return eyes, errors
 
 
 def shortfall(eyes_lsb, chosen):
@@ -155,22 +179,24 @@ def shortfall(eyes_lsb, chosen):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Training of the model chain through the controller")
-    parser.add_argument("--pole", type=float, default=CHANNEL_POLE, help="channel pole in Hz")
+    parser.add_argument("--pole", type=float, default=CHANNEL_POLE,
+                        help="channel pole in Hz, unless signoff sets fchan")
     parser.add_argument("--offset-mv", type=float, help="the die's input offset instead of the worst yield seed's")
     args = parser.parse_args(argv)
     bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
     bit_time = 1 / bitrate
+    pole = float(os.environ.get("SIGNOFF_FCHAN") or args.pole)
     try:
         setup = Setup()
         params = measure(setup).params
         offset = args.offset_mv / 1e3
-        code_in = nearest(params, args.pole)
-        values = {"code_in": code_in, "fchan": args.pole, "bitrate": bitrate, "chain_offset": offset,
+        code_in = nearest(params, pole)
+        values = {"code_in": code_in, "fchan": pole, "bitrate": bitrate, "chain_offset": offset,
                   **asdict(params)}
-        clock = place_clock(setup, params, values, bit_time)
+        clock = place_clock(setup, values, bit_time)
         outcome = train(setup, values, clock, bit_time)
         step_mv = trim_step_opon(params) * 1e3
-        eyes_mv = code_eyes(setup, params, args.pole, bitrate)
+        eyes_mv, map_errors = code_map_row(setup, params, pole, bitrate)
         eyes_lsb = {code: height / step_mv for code, height in eyes_mv.items()}
         widest = max(sorted(eyes_lsb), key=lambda code: eyes_lsb[code])
         missing = shortfall(eyes_lsb, outcome.code)
@@ -180,11 +206,13 @@ def main(argv=None):
 
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"code_in = {code_in}")
-    print(f"clock_latency_bits = {clock.latency_bits}")
-    print(f"clock_phase_ui = {clock.phase_ui:.3f}")
+    print(f"tx_offset_ns = {clock.tx_offset * 1e9:.4f}")
     print(f"trim_step_opon_mv = {step_mv:.4f}")
     for code in range(8):
         print(f"eye_lsb_code{code} = {eyes_lsb[code]:.2f}")
+        print(f"map_errors_code{code} = {map_errors[code]}")
+        print(f"clock_phase_ui_code{code} = {clock.phases[code] / bit_time:.3f}")
+    print(f"map_open_codes = {sum(1 for code in range(8) if map_errors[code] == 0)}")
     print(f"code = {outcome.code}")
     print(f"trim_code = {outcome.trim}")
     print(f"ctrl_eye_lsb = {outcome.eye_lsb}")

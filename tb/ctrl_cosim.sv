@@ -6,7 +6,15 @@
 module ctrl_cosim #(
     parameter real BIT_NS      = 10.0,
     parameter real TX_DELAY_NS = 5.0,   // first transmitter edge
-    parameter real RX_DELAY_NS = 5.0    // first receiver edge, placed at the eye's centre
+    // receiver edge after each transmitter edge, at the centre of each code's eye
+    parameter real RX_PHASE0_NS = 5.0,
+    parameter real RX_PHASE1_NS = 5.0,
+    parameter real RX_PHASE2_NS = 5.0,
+    parameter real RX_PHASE3_NS = 5.0,
+    parameter real RX_PHASE4_NS = 5.0,
+    parameter real RX_PHASE5_NS = 5.0,
+    parameter real RX_PHASE6_NS = 5.0,
+    parameter real RX_PHASE7_NS = 5.0
 ) (
     // [0] rst_n, [1] dout, [2] cal_req, [3] train_req, [6:4] code_in
     input  logic [6:0]  pins_in,
@@ -23,14 +31,37 @@ module ctrl_cosim #(
     // Both clocks run inside the logic. An ngspice pulse would put four breakpoints a bit into
     // the analog solution and slow the transient about fourfold.
     logic clk = 1'b0, tx_clk = 1'b0;
+    real  rx_phase [8];
+    real  slot, edge_time, last_edge;
+
     initial begin
-        #(RX_DELAY_NS);
+        rx_phase[0] = RX_PHASE0_NS;
+        rx_phase[1] = RX_PHASE1_NS;
+        rx_phase[2] = RX_PHASE2_NS;
+        rx_phase[3] = RX_PHASE3_NS;
+        rx_phase[4] = RX_PHASE4_NS;
+        rx_phase[5] = RX_PHASE5_NS;
+        rx_phase[6] = RX_PHASE6_NS;
+        rx_phase[7] = RX_PHASE7_NS;
+    end
+
+    // The receiver's clock recovery keeps its edge at the centre of the eye of the code in use,
+    // which moves by a few tenths of a bit from code to code. A slot whose edge would come
+    // within half a bit of the last one is skipped, as a clock recovery slips a cycle.
+    initial begin
+        slot = TX_DELAY_NS;
+        last_edge = -BIT_NS;
         forever begin
-            clk = 1'b1;
-            #(BIT_NS / 2) clk = 1'b0;
-            #(BIT_NS / 2);
+            edge_time = slot + rx_phase[$isunknown(code) ? 3'd0 : code];
+            if (edge_time - last_edge >= BIT_NS / 2) begin
+                #(edge_time - $realtime) clk = 1'b1;
+                last_edge = edge_time;
+                #(BIT_NS / 4) clk = 1'b0;
+            end
+            slot = slot + BIT_NS;
         end
     end
+
     initial begin
         #(TX_DELAY_NS);
         forever begin
