@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # KLayout runs at once (parallel fault builds) break each other. Each run gets its own.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
-.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png flow-power follower-sweep crossings yield code-map long-pattern datasheet clean
+.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png flow-power follower-sweep crossings yield code-map long-pattern training-map datasheet clean
 
 setup: $(BIN)/pytest
 
@@ -172,3 +172,19 @@ long-pattern: setup layout model
 	  --out build/long_pattern/run > build/long_pattern/sim.txt 2>&1 || status=1; \
 	cat build/long_pattern/sim.txt; \
 	exit $$status
+
+# Training through every channel from 0.7 to 5 MHz at every corner, beside each channel's code map.
+# Where no code receives, the training rows are missed by design, so the record alone judges the runs.
+TRAINING_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ff_hot
+TRAINING_POLES_MHZ ?= 0.7,1,1.4,2,2.8,4,5
+
+training-map: setup layout model
+	@mkdir -p build/training_map; status=0; \
+	poles=$$(echo $(TRAINING_POLES_MHZ) | tr ',' '\n' | sed 's/$$/e6/' | paste -sd, -); \
+	$(SIGNOFF_SIM) signoff/haber_lume.toml training --corner $(TRAINING_CORNERS) --at fchan=$$poles -j $(CORES) \
+	  --out build/training_map/run > build/training_map/sim.txt 2>&1; \
+	$(BIN)/python -m haber_lume.training_map build/training_map/run --corners $(TRAINING_CORNERS) \
+	  --poles-mhz $(TRAINING_POLES_MHZ) > build/training_map/record.txt || status=1; \
+	cat build/training_map/record.txt; \
+	exit $$status
+
