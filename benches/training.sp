@@ -44,12 +44,15 @@ Cwire dout 0 20f
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
-save dout done fail cal tx_p tx_n nchain#op nchain#on code0 code1 code2 trim_sign trim0 trim1 trim2 trim3
+save vdd dout done fail cal tx_p tx_n nchain#op nchain#on code0 code1 code2 trim_sign trim0 trim1 trim2 trim3
 save trim4 trim5 trim6 clamped busy eye0 eye1 eye2 eye3 eye4 eye5 eye6 eye7
 run
 rusage time
 let slicer_in = v(nchain#op) - v(nchain#on)
-write training.raw v(dout) slicer_in v(done) v(cal) v(tx_p) v(tx_n)
+let code_word = (v(code0) + 2 * v(code1) + 4 * v(code2)) / v(vdd)
+let trim_magnitude = v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5) + 64 * v(trim6)
+let trim_word = (1 - 2 * v(trim_sign) / v(vdd)) * trim_magnitude / v(vdd)
+write training.raw v(dout) slicer_in v(done) v(cal) v(tx_p) v(tx_n) code_word trim_word
 * pins at the end and the status edges
 let last = length(time) - 1
 foreach pin code0 code1 code2 trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 done fail clamped busy eye0 eye1 eye2 eye3 eye4 eye5 eye6 eye7

@@ -602,6 +602,33 @@ def plot_eyes(path, eyes, heights, label, source):
     plt.close(fig)
 
 
+def mode_traces(raw, names, first_bit, bit_time):
+    """Time in bits from the request and the waveforms of one closed-loop run."""
+    if not raw.is_file():
+        raise DatasheetError(f"{raw} is missing")
+    plot = read_raw(raw)[0]
+    missing = [name for name in names if name not in plot]
+    if missing:
+        raise DatasheetError(f"{raw} holds no {', '.join(missing)}")
+    return (np.real(plot.scale) - first_bit) / bit_time, {name: np.real(plot[name]) for name in names}
+
+
+def plot_timing(path, bits, traces, labels, title, label, source):
+    fig, axes = plt.subplots(len(traces), 1, figsize=SIZE, dpi=DPI, sharex=True)
+    for axis, (name, wave) in zip(axes, traces.items()):
+        axis.plot(bits, wave, linewidth=0.6, drawstyle="steps-post" if name != "v(dout)" else "default")
+        axis.set_ylabel(labels[name], fontsize=7, rotation=0, ha="right", va="center")
+        axis.tick_params(labelsize=6)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_title(title, fontsize=8)
+    axes[-1].set_xlabel("Bits from the request", fontsize=7)
+    axes[-1].set_xlim(bits[0], bits[-1])
+    footer(fig, label, source)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path)
+    plt.close(fig)
+
+
 # MAIN
 def build(run, label, out, config):
     if not run.is_dir():
