@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from dataclasses import asdict, dataclass, replace
@@ -8,11 +9,19 @@ from .eq_ac import TEMPLATE as EQ_AC, fit_code, responses
 from .measure import MeasureError, bandwidth_3db
 from .raw import RawError, read_raw
 from .spice import ROOT, Setup, SpiceError
+from .trim import step_mv
 
 OSDI = ROOT / "build" / "model" / "haber_lume.osdi"
+DECISION = "benches/model_decision.sp"
+DECISION_CODE = 16  # trim code of the DC analyses in DECISION
 CODES = (0, 7)
 UNITS = 13
+LOADS = 12
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+AMP_ROUT = 8.7e3  # ohm, amp_rout left at its default in model/haber_lume.va
+TANH_SPAN = 2 * math.atanh(0.8)  # 10 to 90% of a tanh, in units of its range
+FLIPS = (0.5e-9, 3.5e-9)  # times of the rising and falling flips in DECISION
+SATURATED = 20  # op,on before a flip, in slicer ranges
 
 
 @dataclass
@@ -31,6 +40,9 @@ class Parameters:
     cp_step: float
     amp_gain: float
     amp_pole: float
+    trim_current: float
+    slicer_range: float
+    slicer_pole: float
 
 
 def read_figures(text, names):
@@ -87,6 +99,89 @@ def amplifier(freq, response):
     return float(abs(response[0])), bandwidth_3db(freq, response)
 
 
+def crossing(x, y, level, after=None, rising=True):
+    """x where y first crosses level in the given direction, after x = after; linear between points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < 2:
+        raise MeasureError("a crossing needs two arrays of equal length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a crossing's data hold a value that is not finite")
+    side = y - level if rising else level - y
+    for index in range(len(x) - 1):
+        if after is not None and x[index + 1] <= after:
+            continue
+        if side[index] < 0 <= side[index + 1]:
+            return float(x[index] + (x[index + 1] - x[index]) * -side[index] / (side[index + 1] - side[index]))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+
+
+def dc_gain(params):
+    """The model's gain from inp,inn to op,on at DC: Af gm1 / (12 gm_unit + 13/ro) A."""
+    return params.follower_gain * params.gm1 / (LOADS * params.gm_unit + UNITS / params.ro) * params.amp_gain
+
+
+def trim_current(step, gain):
+    """trim_current that gives the model an input-referred trim step of step volts.
+
+    A step of I between op and on moves op,on by 2 amp_rout I, which the chain's
+    DC gain refers to the input: step = 2 amp_rout I / gain.
+    """
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"trim step {step:.4g} V is not above zero: a dead or reversed DAC")
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError(f"DC gain {gain:.4g} is not above zero")
+    return step * gain / (2 * AMP_ROUT)
+
+
+def trim_step_opon(params):
+    """The model's op,on shift a trim step, in volts."""
+    step = 2 * AMP_ROUT * params.trim_current
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"trim_current {params.trim_current:.4g} A gives no step")
+    return step
+
+
+def slicer_range(opon, dout, vdd):
+    """Half-width of the tanh whose 10 to 90% span of dout matches the slicer's, in op,on volts."""
+    low = crossing(opon, dout, 0.1 * vdd)
+    high = crossing(opon, dout, 0.9 * vdd)
+    if not high > low:
+        raise MeasureError(f"dout reaches 90% at {high:.4g} V of op,on, not above its 10% at {low:.4g} V")
+    return (high - low) / TANH_SPAN
+
+
+def slicer_gain(opon, dout):
+    """Steepest slope of dout against op,on."""
+    opon = np.asarray(opon, dtype=float)
+    steps = np.diff(opon)
+    if len(steps) < 2 or np.any(steps <= 0):
+        raise MeasureError("op,on does not rise through the sweep")
+    return float(np.max(np.diff(np.asarray(dout, dtype=float)) / steps))
+
+
+def flip_delays(time, opon, dout, vdd, flips=FLIPS, range_v=None):
+    """Delay from op,on crossing zero to dout crossing vdd/2, for the rising and the falling flip."""
+    delays = []
+    for start, rising in zip(flips, (True, False)):
+        if range_v is not None:
+            before = float(np.interp(start, time, opon))
+            if (-before if rising else before) < SATURATED * range_v:
+                raise MeasureError(f"op,on is {before * 1e3:.3g} mV before the flip at {start * 1e9:.3g} ns, "
+                                   "too near the trip point to saturate the slicer")
+        into = crossing(time, opon, 0.0, after=start, rising=rising)
+        out = crossing(time, dout, vdd / 2, after=into, rising=rising)
+        delays.append(out - into)
+    return tuple(delays)
+
+
+def slicer_pole(delay):
+    """Pole after a saturated tanh whose output crosses half its step delay seconds later."""
+    if not (math.isfinite(delay) and delay > 0):
+        raise MeasureError(f"slicer delay {delay:.4g} s is not above zero")
+    return math.log(2) / (2 * math.pi * delay)
+
+
 # BLOCK MEASUREMENTS
 def parts(setup, code, at_hz):
     """Follower, Ca, Cp and post_amp from benches/model_parts.sp; Cp is Im(Y)/w less Ca at at_hz."""
@@ -126,15 +221,46 @@ def unit(setup, ap_level):
     }
 
 
-def parameters(low, high, unit_figures, codes=CODES):
-    """Model parameters from parts at two codes; Ca and Cp are linear in the code."""
+def decision(setup):
+    """Trim step, chain gain, slicer range and pole from DECISION on the whole chain."""
+    folder = setup.run("decision", DECISION)
+    sweep = read_raw(folder / "trips.raw")[0]
+    inputs = np.real(sweep["v(input)"])
+    opon = np.real(sweep["opon"])
+    dout = np.real(sweep["v(dout)"])
+    if len(inputs) < 8 or len(inputs) % 2:
+        raise MeasureError(f"the trip sweeps hold {len(inputs)} points, not two equal halves")
+    half = len(inputs) // 2
+    trips, ranges, gains, slopes = {}, [], [], []
+    for code, part in ((DECISION_CODE, slice(0, half)), (-DECISION_CODE, slice(half, None))):
+        trips[code,] = crossing(inputs[part], dout[part], setup.vdd / 2) * 1e3
+        ranges.append(slicer_range(opon[part], dout[part], setup.vdd))
+        gains.append(slicer_gain(opon[part], dout[part]))
+        slopes.append(np.polyfit(inputs[part], opon[part], 1)[0])
+    flip = read_raw(folder / "flip.raw")[0]
+    range_v = float(np.mean(ranges))
+    delays = flip_delays(np.real(flip.scale), np.real(flip["opon"]), np.real(flip["v(dout)"]), setup.vdd,
+                         range_v=range_v)
+    return {
+        "trips_mv": trips,
+        "step": step_mv(trips) / 1e3,
+        "chain_gain": float(np.mean(slopes)),
+        "slicer_range": range_v,
+        "slicer_gain": float(np.mean(gains)),
+        "delays": delays,
+        "slicer_pole": slicer_pole(float(np.mean(delays))),
+    }
+
+
+def parameters(low, high, unit_figures, decision_figures, codes=CODES):
+    """Model parameters from parts at two codes and the decision run; Ca and Cp are linear in the code."""
     first, last = codes
     span = last - first
     ca_step = (high["ca"] - low["ca"]) / span
     cp_step = (high["cp"] - low["cp"]) / span
     ca_fixed = low["ca"] - first * ca_step
     cp_fixed = low["cp"] - first * cp_step
-    return Parameters(
+    params = Parameters(
         follower_gain=low["follower_gain"],
         follower_rout=low["follower_rout"],
         gm1=unit_figures["gm1"],
@@ -148,7 +274,12 @@ def parameters(low, high, unit_figures, codes=CODES):
         cp_step=cp_step,
         amp_gain=low["amp_gain"],
         amp_pole=low["amp_pole"],
+        trim_current=math.nan,
+        slicer_range=decision_figures["slicer_range"],
+        slicer_pole=decision_figures["slicer_pole"],
     )
+    # the step is matched at the input through the model's own DC gain
+    return replace(params, trim_current=trim_current(decision_figures["step"], dc_gain(params)))
 
 
 def model_bandwidth(setup, params, code, fchan, name="model"):
@@ -170,6 +301,7 @@ class Agreement:
     measured: dict  # parts of each code
     zeros: dict  # transistor chain's fitted zero of each code
     chain: dict  # transistor chain's bandwidth, channel pole at that zero
+    decision: dict  # trim step, slicer range and pole of the transistor chain
 
 
 def measure(setup):
@@ -183,8 +315,9 @@ def measure(setup):
         chain[code] = chain_bandwidth(setup, code, fit.zero_hz)
         measured[code] = parts(setup, code, chain[code])
     unit_figures = unit(setup, measured[CODES[0]]["ap_level"])
-    params = parameters(measured[CODES[0]], measured[CODES[1]], unit_figures)
-    return Agreement(params, measured, zeros, chain)
+    decision_figures = decision(setup)
+    params = parameters(measured[CODES[0]], measured[CODES[1]], unit_figures, decision_figures)
+    return Agreement(params, measured, zeros, chain, decision_figures)
 
 
 def model_zero(params, code):
@@ -196,6 +329,9 @@ def main():
         setup = Setup()
         found = measure(setup)
         params, measured, zeros, chain = found.params, found.measured, found.zeros, found.chain
+        decided = found.decision
+        gain = dc_gain(params)
+        step_opon = trim_step_opon(params)
         model = {code: model_bandwidth(setup, params, code, zeros[code]) for code in CODES}
         errors = {code: bw_error_pct(model[code], chain[code]) for code in CODES}
         # the same model with Cp left at the units' own Cout, which is how Cp is usually missed
@@ -215,6 +351,18 @@ def main():
     print(f"follower_rout_ohm = {params.follower_rout:.1f}")
     print(f"post_amp_gain = {params.amp_gain:.3f}")
     print(f"post_amp_pole_mhz = {params.amp_pole / 1e6:.1f}")
+    print(f"chain_gain_at_trips = {decided['chain_gain']:.4f}")
+    print(f"model_dc_gain = {gain:.4f}")
+    for (trim_code,), trip in sorted(decided["trips_mv"].items()):
+        print(f"trip_mv_{'minus' if trim_code < 0 else 'plus'}{abs(trim_code)} = {trip:.4f}")
+    print(f"trim_lsb_mv = {decided['step'] * 1e3:.4f}")
+    print(f"trim_current_na = {params.trim_current * 1e9:.3f}")
+    print(f"trim_step_opon_mv = {step_opon * 1e3:.4f}")
+    print(f"slicer_range_mv = {params.slicer_range * 1e3:.4f}")
+    print(f"slicer_gain = {decided['slicer_gain']:.0f}")
+    print(f"slicer_delay_rise_ns = {decided['delays'][0] * 1e9:.4f}")
+    print(f"slicer_delay_fall_ns = {decided['delays'][1] * 1e9:.4f}")
+    print(f"slicer_pole_mhz = {params.slicer_pole / 1e6:.2f}")
     for each in CODES:
         print(f"ca_pf_code{each} = {measured[each]['ca'] * 1e12:.4f}")
         print(f"cp_ff_code{each} = {measured[each]['cp'] * 1e15:.1f}")

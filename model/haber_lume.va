@@ -2,10 +2,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module haber_lume(inp, inn, code0, code1, code2, dout, vdd, vss);
-    inout inp, inn, code0, code1, code2, dout, vdd, vss;
-    electrical inp, inn, code0, code1, code2, dout, vdd, vss;
+module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, trim2, trim3, trim4, trim5, trim6,
+                  dout, vdd, vss);
+    inout inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, trim2, trim3, trim4, trim5, trim6;
+    inout dout, vdd, vss;
+    electrical inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, trim2, trim3, trim4, trim5, trim6;
+    electrical dout, vdd, vss;
     electrical ap, an, eqp, eqn, op, on, slice;          // ngspice names them INSTANCE#NODE
+
+    // INPUT
+    parameter real offset = 0 from (-inf:inf);           // V, input-referred trip point
 
     // FOLLOWER
     parameter real follower_gain = 0.87 from (0:inf);
@@ -24,33 +30,46 @@ module haber_lume(inp, inn, code0, code1, code2, dout, vdd, vss);
     // POST_AMP
     parameter real amp_gain = 10 from (0:inf);
     parameter real amp_pole = 300e6 from (0:inf);        // Hz
-    parameter real amp_rout = 8.7e3 from (0:inf);        // sets the scale of the pole's RC only
+    parameter real amp_rout = 8.7e3 from (0:inf);        // sets the pole's RC and the trim's op,on shift
+
+    // TRIM_DAC
+    parameter real trim_current = 50e-9 from [0:inf);    // A a step, steered from op to on
 
     // SLICER
     parameter real slicer_range = 2e-3 from (0:inf);     // V, half-width of the tanh at the input
     parameter real slicer_pole = 150e6 from (0:inf);     // Hz
     parameter real slicer_rout = 200 from (0:inf);
 
-    // CODE PINS AND SUPPLY
+    // LOGIC PINS AND SUPPLY
     parameter real code_width = 0.02 from (0:inf);       // V, softness of the pin threshold
     parameter real supply_current = 1.64e-3 from [0:inf);
 
-    real supply, code, ca, cpar, slice_level;
+    real supply, code, ca, cpar, calibrating, vin, trim_negative, trim_magnitude, trim_code, slice_level;
+
+    analog function real pin;                            // 0 to 1 about half the supply
+        input level, supply, width;
+        real level, supply, width;
+        pin = 0.5 * (1 + tanh((level - supply / 2) / width));
+    endfunction
 
     analog begin
         supply = V(vdd, vss);
 
         // CODE
-        code = 0.5 * (1 + tanh((V(code0, vss) - supply / 2) / code_width))
-             + 1.0 * (1 + tanh((V(code1, vss) - supply / 2) / code_width))
-             + 2.0 * (1 + tanh((V(code2, vss) - supply / 2) / code_width));
+        code = pin(V(code0, vss), supply, code_width) + 2 * pin(V(code1, vss), supply, code_width)
+             + 4 * pin(V(code2, vss), supply, code_width);
         ca = ca_fixed + code * ca_step;
         cpar = cp + code * cp_step;
 
+        // CAL SHORT AND OFFSET
+        // cal high puts inp on both follower inputs; the offset stays
+        calibrating = pin(V(cal, vss), supply, code_width);
+        vin = (1 - calibrating) * V(inp, inn) - offset;
+
         // FOLLOWER
-        // ap = +Af (inp - inn)/2 and an = -Af (inp - inn)/2, each through Rout
-        I(ap, vss) <+ (V(ap, vss) - follower_gain * V(inp, inn) / 2) / follower_rout;
-        I(an, vss) <+ (V(an, vss) + follower_gain * V(inp, inn) / 2) / follower_rout;
+        // ap = +Af vin/2 and an = -Af vin/2, each through Rout
+        I(ap, vss) <+ (V(ap, vss) - follower_gain * vin / 2) / follower_rout;
+        I(an, vss) <+ (V(an, vss) + follower_gain * vin / 2) / follower_rout;
 
         // GM-C LEAD
         // Ca from ap to eqp; gm1 crossed into eqp,eqn; twelve units as a
@@ -69,6 +88,17 @@ module haber_lume(inp, inn, code0, code1, code2, dout, vdd, vss);
                     + ddt(V(op, vss)) / (`M_TWO_PI * amp_pole * amp_rout);
         I(on, vss) <+ (V(on, vss) + amp_gain * V(eqp, eqn) / 2) / amp_rout
                     + ddt(V(on, vss)) / (`M_TWO_PI * amp_pole * amp_rout);
+
+        // TRIM_DAC
+        // code = (1 - 2 sign) (trim0 + 2 trim1 + ... + 64 trim6), +-127 at the ends;
+        // a positive code lowers op,on by 2 amp_rout trim_current a step
+        trim_negative = pin(V(trim_sign, vss), supply, code_width);
+        trim_magnitude = pin(V(trim0, vss), supply, code_width) + 2 * pin(V(trim1, vss), supply, code_width)
+                       + 4 * pin(V(trim2, vss), supply, code_width) + 8 * pin(V(trim3, vss), supply, code_width)
+                       + 16 * pin(V(trim4, vss), supply, code_width) + 32 * pin(V(trim5, vss), supply, code_width)
+                       + 64 * pin(V(trim6, vss), supply, code_width);
+        trim_code = (1 - 2 * trim_negative) * trim_magnitude;
+        I(op, on) <+ trim_code * trim_current;
 
         // SLICER
         // dout = vdd/2 (1 + tanh((op - on)/range)) after one pole, a gain of vdd/(2 range)

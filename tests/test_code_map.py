@@ -4,7 +4,8 @@ from haber_lume import code_map
 from haber_lume.model import Parameters
 
 PARAMS = Parameters(follower_gain=0.85, follower_rout=120.0, gm1=50e-6, gm_unit=50e-6, ro=4.5e6, cout=6e-15,
-                    ca_fixed=1.59e-12, ca_step=1.4e-12, cp=0.2e-12, cp_step=0.0, amp_gain=11.5, amp_pole=300e6)
+                    ca_fixed=1.59e-12, ca_step=1.4e-12, cp=0.2e-12, cp_step=0.0, amp_gain=11.5, amp_pole=300e6,
+                    trim_current=48e-9, slicer_range=0.24e-3, slicer_pole=91e6)
 
 
 def table_with(cells):

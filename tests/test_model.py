@@ -28,6 +28,11 @@ class FakeSetup:
         return work
 
 
+PARAMS = dict(follower_gain=0.85, follower_rout=150.0, gm1=50e-6, gm_unit=45e-6, ro=4e6, cout=7e-15,
+              ca_fixed=1.6e-12, ca_step=1.4e-12, cp=0.25e-12, cp_step=0.01e-12, amp_gain=11.0, amp_pole=250e6,
+              trim_current=48e-9, slicer_range=0.25e-3, slicer_pole=90e6)
+
+
 # BANDWIDTH ERROR
 def test_model_too_low_reads_as_its_magnitude():
     assert model.bw_error_pct(40e6, 50e6) == pytest.approx(20.0)
@@ -96,22 +101,132 @@ def test_one_pole_amplifier():
         model.amplifier(freq, -11.5 / (1 + 1j * freq / 300e6))
 
 
+DECISION_FIGURES = {"step": 1.07e-3, "slicer_range": 0.24e-3, "slicer_pole": 91e6}
+
+
 def test_ca_and_cp_are_linear_in_the_code():
     low = {"ca": 1.6e-12, "cp": 0.30e-12, "follower_gain": 0.85, "follower_rout": 120.0, "amp_gain": 11.5,
            "amp_pole": 300e6}
     high = dict(low, ca=11.4e-12, cp=0.37e-12)
     unit_figures = {"gm1": 48e-6, "gm_unit": 47e-6, "ro": 4.5e6, "cout": 6e-15}
-    params = model.parameters(low, high, unit_figures)
+    params = model.parameters(low, high, unit_figures, DECISION_FIGURES)
     assert params.ca_fixed == pytest.approx(1.6e-12)
     assert params.ca_step == pytest.approx(1.4e-12)
     assert params.cp_step == pytest.approx(0.01e-12)
     assert params.cp == pytest.approx(0.30e-12 - 13 * 6e-15)
     assert params.gm1 == 48e-6 and params.gm_unit == 47e-6
+    assert params.slicer_range == 0.24e-3 and params.slicer_pole == 91e6
+    # the model's own step at op,on, referred back through its own DC gain, is the measured one
+    assert model.trim_step_opon(params) / model.dc_gain(params) == pytest.approx(1.07e-3)
+
+
+# TRIM STEP
+def test_trim_current_arithmetic():
+    # 1 mV at the input through a gain of 0.8 is 0.8 mV at op,on, 2 x 8.7 kohm x 46 nA
+    assert model.trim_current(1e-3, 0.8) == pytest.approx(0.8e-3 / (2 * 8.7e3))
+    params = model.Parameters(**dict(PARAMS, trim_current=model.trim_current(1e-3, 0.8)))
+    assert model.trim_step_opon(params) == pytest.approx(0.8e-3)
+
+
+def test_dc_gain_of_the_parameters():
+    params = model.Parameters(**PARAMS)
+    load = 12 * 45e-6 + 13 / 4e6
+    assert model.dc_gain(params) == pytest.approx(0.85 * 50e-6 / load * 11.0)
+
+
+@pytest.mark.parametrize("step, gain", [(0.0, 0.8), (-1e-3, 0.8), (float("nan"), 0.8), (1e-3, 0.0),
+                                        (1e-3, float("inf"))])
+def test_dead_or_reversed_step_fails(step, gain):
+    with pytest.raises(MeasureError):
+        model.trim_current(step, gain)
+
+
+def test_no_trim_current_gives_no_step():
+    with pytest.raises(MeasureError):
+        model.trim_step_opon(model.Parameters(**dict(PARAMS, trim_current=0.0)))
+
+
+def test_parameters_refuse_a_missing_step():
+    low = {"ca": 1.6e-12, "cp": 0.30e-12, "follower_gain": 0.85, "follower_rout": 120.0, "amp_gain": 11.5,
+           "amp_pole": 300e6}
+    unit_figures = {"gm1": 48e-6, "gm_unit": 47e-6, "ro": 4.5e6, "cout": 6e-15}
+    with pytest.raises(KeyError):
+        model.parameters(low, dict(low, ca=11.4e-12), unit_figures, {"slicer_range": 2e-4, "slicer_pole": 9e7})
+    with pytest.raises(MeasureError):
+        model.parameters(low, dict(low, ca=11.4e-12), unit_figures, dict(DECISION_FIGURES, step=-1.07e-3))
+
+
+# SLICER FITS
+VDD = 1.2
+
+
+def test_tanh_range_is_recovered():
+    opon = np.linspace(-2e-3, 2e-3, 81) - 0.3e-3
+    dout = VDD / 2 * (1 + np.tanh((opon + 0.3e-3) / 0.25e-3))
+    assert model.slicer_range(opon, dout, VDD) == pytest.approx(0.25e-3, rel=0.02)
+    assert VDD / (2 * model.slicer_gain(opon, dout)) == pytest.approx(0.25e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("window", [(-2e-3, -0.2e-3), (0.1e-3, 2e-3)])
+def test_sweep_that_misses_the_transition_fails(window):
+    opon = np.linspace(*window, 41)
+    dout = VDD / 2 * (1 + np.tanh(opon / 0.25e-3))
+    with pytest.raises(MeasureError):
+        model.slicer_range(opon, dout, VDD)
+
+
+def test_falling_transfer_fails():
+    opon = np.linspace(-2e-3, 2e-3, 81)
+    with pytest.raises(MeasureError):
+        model.slicer_range(opon, VDD / 2 * (1 - np.tanh(opon / 0.25e-3)), VDD)
+
+
+def flips(tau, level=40e-3, edge=0.2e-9):
+    """op,on flipping at 0.5 and 3.5 ns, and dout as one pole behind a saturated tanh."""
+    time = np.linspace(0, 7e-9, 3501)
+    rising = np.clip((time - 0.5e-9) / edge, 0, 1) - np.clip((time - 3.5e-9) / edge, 0, 1)
+    opon = level * (2 * rising - 1)
+    into_rise, into_fall = 0.5e-9 + edge / 2, 3.5e-9 + edge / 2
+    dout = np.where(time < into_rise, 0.0, VDD * (1 - np.exp(-(time - into_rise) / tau)))
+    top = VDD * (1 - np.exp(-(into_fall - into_rise) / tau))
+    dout = np.where(time < into_fall, dout, top * np.exp(-(time - into_fall) / tau))
+    return time, opon, dout
+
+
+def test_one_pole_delay_gives_its_pole():
+    # 300 MHz settles within 0.3% between the flips, so both delays are tau ln 2
+    tau = 1 / (2 * np.pi * 300e6)
+    rise, fall = model.flip_delays(*flips(tau), VDD, range_v=0.25e-3)
+    assert rise == pytest.approx(tau * np.log(2), rel=0.01)
+    assert fall == pytest.approx(tau * np.log(2), rel=0.01)
+    assert model.slicer_pole(rise) == pytest.approx(300e6, rel=0.01)
+
+
+def test_flip_without_an_output_edge_fails():
+    time, opon, _ = flips(1e-9)
+    with pytest.raises(MeasureError):
+        model.flip_delays(time, opon, np.zeros_like(time), VDD)
+
+
+def test_flip_from_a_small_level_fails():
+    with pytest.raises(MeasureError):
+        model.flip_delays(*flips(1e-9, level=2e-3), VDD, range_v=0.25e-3)
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-9, float("nan")])
+def test_nonsense_delay_fails(delay):
+    with pytest.raises(MeasureError):
+        model.slicer_pole(delay)
+
+
+def test_decision_run_without_its_raw_files_fails(tmp_path):
+    setup = FakeSetup(tmp_path, {"run.log": "done\n"})
+    setup.vdd = VDD
+    with pytest.raises(RawError):
+        model.decision(setup)
 
 
 # THE VERILOG-A MODEL AGAINST ITS EQUATIONS
-PARAMS = dict(follower_gain=0.85, follower_rout=150.0, gm1=50e-6, gm_unit=45e-6, ro=4e6, cout=7e-15,
-              ca_fixed=1.6e-12, ca_step=1.4e-12, cp=0.25e-12, cp_step=0.01e-12, amp_gain=11.0, amp_pole=250e6)
 
 
 def expected(freq, code, p):
@@ -141,37 +256,65 @@ def compiled(tmp_path_factory):
     return folder
 
 
-def run_model(folder, code, vin):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    cards = " ".join(f"{key}={value:.6g}" for key, value in PARAMS.items())
+def pins(code=0, cal=0, trim=0):
+    """Sources for the code, cal and trim pins at 1.2 V; trim is the signed code."""
+    magnitude = min(abs(trim), 127)
+    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(3)}
+    levels.update(cal=cal, trim_sign=int(trim < 0))
+    levels.update({f"trim{bit}": (magnitude >> bit) & 1 for bit in range(7)})
+    return "\n".join(f"V{name} {name} 0 {1.2 * level}" for name, level in levels.items())
+
+
+def simulate(folder, name, sources, control, params=PARAMS, offset=0.0):
+    cards = " ".join(f"{key}={value:.6g}" for key, value in params.items())
     deck = f"""model equations
 Vdd vdd 0 1.2
-Vp inp 0 dc {0.9 + vin / 2} ac 0.5
-Vn inn 0 dc {0.9 - vin / 2} ac 0.5 180
-Vc0 code0 0 {1.2 * bits[0]}
-Vc1 code1 0 {1.2 * bits[1]}
-Vc2 code2 0 {1.2 * bits[2]}
-Nchain inp inn code0 code1 code2 dout vdd 0 chain
-.model chain haber_lume {cards}
+{sources}
+Nchain inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 chain
+.model chain haber_lume {cards} offset={offset:.6g}
 Cload dout 0 20f
 .control
-op
-let dout_level = v(dout)
-echo "dout_level = $&dout_level"
-ac dec 10 1e4 1e9
-let out = v(nchain#op) - v(nchain#on)
-write model.raw out
+{control}
 .endc
 .end
 """
     (folder / ".spiceinit").write_text(f"osdi {folder / 'haber_lume.osdi'}\n")
-    (folder / "model.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, check=True)
-    level = model.read_figures(result.stdout, ("dout_level",))["dout_level"]
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return result.stdout
+
+
+def run_model(folder, code, vin, cal=0, trim=0, offset=0.0):
+    sources = f"""Vp inp 0 dc {0.9 + vin / 2} ac 0.5
+Vn inn 0 dc {0.9 - vin / 2} ac 0.5 180
+{pins(code, cal, trim)}"""
+    control = """op
+let dout_level = v(dout)
+echo "dout_level = $&dout_level"
+ac dec 10 1e4 1e9
+let out = v(nchain#op) - v(nchain#on)
+write model.raw out"""
+    log = simulate(folder, "model", sources, control, offset=offset)
+    level = model.read_figures(log, ("dout_level",))["dout_level"]
     plot = read_raw(folder / "model.raw")[0]
     return level, np.real(plot.scale), plot["out"]
 
 
+def trip_point(folder, trim, params=PARAMS, offset=0.0):
+    """The model's input trip point and op,on at zero input, in volts, at a signed trim code."""
+    sources = f"""Vdiff diff 0 0
+Bp inp 0 v = 0.9 + v(diff)/2
+Bn inn 0 v = 0.9 - v(diff)/2
+{pins(trim=trim)}"""
+    control = """op
+let out_zero = v(nchain#op) - v(nchain#on)
+echo "out_zero = $&out_zero"
+dc Vdiff -0.2 0.2 0.0001
+write trip.raw v(diff) v(dout)"""
+    log = simulate(folder, "trip", sources, control, params, offset)
+    plot = read_raw(folder / "trip.raw")[0]
+    trip = model.crossing(np.real(plot["v(diff)"]), np.real(plot["v(dout)"]), 0.6)
+    return trip, model.read_figures(log, ("out_zero",))["out_zero"]
 @pytest.mark.parametrize("code", [0, 5])
 def test_model_follows_its_equations(compiled, code):
     _, freq, response = run_model(compiled, code, 0.0)
@@ -182,3 +325,37 @@ def test_slicer_polarity(compiled):
     high, _, _ = run_model(compiled, 0, 0.05)
     low, _, _ = run_model(compiled, 0, -0.05)
     assert high > 1.1 and low < 0.1
+
+
+def test_trim_step_is_the_measured_one(compiled):
+    params = model.Parameters(**PARAMS)
+    step = 1.07e-3
+    params.trim_current = model.trim_current(step, model.dc_gain(params))
+    values = {key: getattr(params, key) for key in PARAMS}
+    plus, out_plus = trip_point(compiled, 16, values)
+    minus, out_minus = trip_point(compiled, -16, values)
+    assert (plus - minus) / 32 == pytest.approx(step, rel=2e-3)
+    # a positive code lowers op,on by the model's own step
+    assert (out_minus - out_plus) / 32 == pytest.approx(model.trim_step_opon(params), rel=1e-3)
+
+
+def test_trim_end_codes(compiled):
+    params = model.Parameters(**PARAMS)
+    _, top = trip_point(compiled, 127)
+    _, bottom = trip_point(compiled, -127)
+    assert top == pytest.approx(-127 * model.trim_step_opon(params), rel=1e-3)
+    assert bottom == pytest.approx(127 * model.trim_step_opon(params), rel=1e-3)
+
+
+def test_offset_is_the_trip_point(compiled):
+    trip, _ = trip_point(compiled, 0, offset=7e-3)
+    assert trip == pytest.approx(7e-3, abs=0.1e-3)
+
+
+def test_cal_shorts_the_input_and_leaves_the_offset(compiled):
+    # cal high: the input no longer counts, so the offset's sign decides
+    assert run_model(compiled, 0, 0.05, cal=1, offset=2e-3)[0] < 0.1
+    assert run_model(compiled, 0, -0.05, cal=1, offset=-2e-3)[0] > 1.1
+    # cal high, no offset, a trim code alone moves dout: a positive code lowers op,on
+    assert run_model(compiled, 0, 0.05, cal=1, trim=5)[0] < 0.1
+    assert run_model(compiled, 0, -0.05, cal=1, trim=-5)[0] > 1.1
