@@ -11,7 +11,7 @@ haber-lume Verilog-A model, a bit pattern through the RC channel at one code
 .param tstop={bits*tbit} tstep={tbit/50}
 .param follower_gain=0.87 follower_rout=120 gm1=48e-6 gm_unit=48e-6 ro=5e6 cout=10e-15
 .param ca_fixed=1.59e-12 ca_step=1.4e-12 cp=0.2e-12 cp_step=0 amp_gain=10 amp_pole=300e6
-.param trim_current=50e-9 slicer_range=2e-3 slicer_pole=150e6 chain_offset=0
+.param switch_r=0 trim_current=50e-9 slicer_range=2e-3 slicer_pole=150e6 chain_offset=0
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -36,7 +36,7 @@ Vc2 code2 0 {vdd*bit2}
 Nchain inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 chain
 .model chain haber_lume follower_gain={follower_gain} follower_rout={follower_rout}
 + gm1={gm1} gm_unit={gm_unit} ro={ro} cout={cout} ca_fixed={ca_fixed} ca_step={ca_step}
-+ cp={cp} cp_step={cp_step} amp_gain={amp_gain} amp_pole={amp_pole}
++ switch_r={switch_r} cp={cp} cp_step={cp_step} amp_gain={amp_gain} amp_pole={amp_pole}
 + trim_current={trim_current} slicer_range={slicer_range} slicer_pole={slicer_pole} offset={chain_offset}
 Cwire dout 0 20f
 

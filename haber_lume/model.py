@@ -43,6 +43,7 @@ class Parameters:
     trim_current: float
     slicer_range: float
     slicer_pole: float
+    switch_r: float = 0.0  # the bank's switches ideal unless measured
 
 
 def read_figures(text, names):
@@ -191,7 +192,8 @@ def parts(setup, code, at_hz):
     plot = read_raw(folder / "parts.raw")[0]
     freq = np.real(plot.scale)
     omega = 2 * np.pi * at_hz
-    ca = admittance_at(freq, plot["yca"], at_hz).imag / omega
+    bank = admittance_at(freq, plot["yca"], at_hz)
+    ca = bank.imag / omega
     total = admittance_at(freq, plot["ypp"], at_hz).imag / omega
     gain, pole = amplifier(freq, plot["amp"])
     if ca <= 0 or total <= ca:
@@ -201,6 +203,8 @@ def parts(setup, code, at_hz):
         "follower_gain": figures["follower_gain"],
         "follower_rout": figures["follower_rout_ohm"],
         "ca": ca,
+        "bank": bank,
+        "omega": omega,
         "cp": total - ca,
         "amp_gain": gain,
         "amp_pole": pole,
@@ -252,11 +256,27 @@ def decision(setup):
     }
 
 
+def switched_unit(low, high, span):
+    """Series capacitance and switch resistance of one bank unit.
+
+    The units switched in between the two codes are the high code's bank
+    admittance less the low code's capacitance at the high code's frequency,
+    span units in parallel. The low code's bank holds no switch in series.
+    """
+    switched = high["bank"] - 1j * high["omega"] * low["ca"]
+    if span <= 0 or switched == 0:
+        raise MeasureError(f"no units switched in over {span} codes")
+    impedance = span / switched
+    if not (impedance.imag < 0 and impedance.real > 0):
+        raise MeasureError(f"a bank unit reads {impedance:.4g} ohm, not a capacitor behind a switch")
+    return -1 / (high["omega"] * impedance.imag), impedance.real
+
+
 def parameters(low, high, unit_figures, decision_figures, codes=CODES):
     """Model parameters from parts at two codes and the decision run; Ca and Cp are linear in the code."""
     first, last = codes
     span = last - first
-    ca_step = (high["ca"] - low["ca"]) / span
+    ca_step, switch_r = switched_unit(low, high, span)
     cp_step = (high["cp"] - low["cp"]) / span
     ca_fixed = low["ca"] - first * ca_step
     cp_fixed = low["cp"] - first * cp_step
@@ -277,6 +297,7 @@ def parameters(low, high, unit_figures, decision_figures, codes=CODES):
         trim_current=math.nan,
         slicer_range=decision_figures["slicer_range"],
         slicer_pole=decision_figures["slicer_pole"],
+        switch_r=switch_r,
     )
     # the step is matched at the input through the model's own DC gain
     return replace(params, trim_current=trim_current(decision_figures["step"], dc_gain(params)))
@@ -338,6 +359,10 @@ def main():
         bare = replace(params, cp=0.0, cp_step=0.0)
         cout_only = {code: bw_error_pct(model_bandwidth(setup, bare, code, zeros[code], "cout_only"), chain[code])
                      for code in CODES}
+        # the same model with ideal bank switches, which is how the code-7 bandwidth read high
+        ideal = replace(params, switch_r=0.0)
+        ideal_switch = {code: bw_error_pct(model_bandwidth(setup, ideal, code, zeros[code], "ideal_switch"),
+                                           chain[code]) for code in CODES}
         code, error = worst(errors)
     except (SpiceError, RawError, MeasureError, OSError, ValueError) as failure:
         print(f"model: {failure}", file=sys.stderr)
@@ -351,6 +376,8 @@ def main():
     print(f"follower_rout_ohm = {params.follower_rout:.1f}")
     print(f"post_amp_gain = {params.amp_gain:.3f}")
     print(f"post_amp_pole_mhz = {params.amp_pole / 1e6:.1f}")
+    print(f"ca_step_pf = {params.ca_step * 1e12:.4f}")
+    print(f"switch_ohm = {params.switch_r:.1f}")
     print(f"chain_gain_at_trips = {decided['chain_gain']:.4f}")
     print(f"model_dc_gain = {gain:.4f}")
     for (trim_code,), trip in sorted(decided["trips_mv"].items()):
@@ -371,6 +398,7 @@ def main():
         print(f"bw_model_mhz_code{each} = {model[each] / 1e6:.3f}")
         print(f"bw_error_pct_code{each} = {errors[each]:.3f}")
         print(f"cout_only_error_pct_code{each} = {cout_only[each]:.3f}")
+        print(f"ideal_switch_error_pct_code{each} = {ideal_switch[each]:.3f}")
     print(f"worst_code = {code}")
     print(f"bw_error_pct = {error:.3f}")
     return 0

@@ -9,6 +9,7 @@ module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, t
     electrical inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, trim2, trim3, trim4, trim5, trim6;
     electrical dout, vdd, vss;
     electrical ap, an, eqp, eqn, op, on, slice;          // ngspice names them INSTANCE#NODE
+    electrical unitp, unitn;                             // one switched unit's capacitor voltage
 
     // INPUT
     parameter real offset = 0 from (-inf:inf);           // V, input-referred trip point
@@ -24,6 +25,7 @@ module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, t
     parameter real cout = 10e-15 from [0:inf);           // one unit's output capacitance
     parameter real ca_fixed = 1.59e-12 from (0:inf);     // Ca at code 0
     parameter real ca_step = 1.4e-12 from [0:inf);       // Ca added by each code step
+    parameter real switch_r = 0 from [0:inf);            // ohm, in series with each switched unit
     parameter real cp = 0.2e-12 from [0:inf);            // Cp less the units' own, at code 0
     parameter real cp_step = 0 from (-inf:inf);          // Cp added by each code step
 
@@ -44,7 +46,7 @@ module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, t
     parameter real code_width = 0.02 from (0:inf);       // V, softness of the pin threshold
     parameter real supply_current = 1.64e-3 from [0:inf);
 
-    real supply, code, ca, cpar, calibrating, vin, trim_negative, trim_magnitude, trim_code, slice_level;
+    real supply, code, cpar, calibrating, vin, trim_negative, trim_magnitude, trim_code, slice_level;
 
     analog function real pin;                            // 0 to 1 about half the supply
         input level, supply, width;
@@ -58,7 +60,6 @@ module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, t
         // CODE
         code = pin(V(code0, vss), supply, code_width) + 2 * pin(V(code1, vss), supply, code_width)
              + 4 * pin(V(code2, vss), supply, code_width);
-        ca = ca_fixed + code * ca_step;
         cpar = cp + code * cp_step;
 
         // CAL SHORT AND OFFSET
@@ -75,8 +76,15 @@ module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, t
         // Ca from ap to eqp; gm1 crossed into eqp,eqn; twelve units as a
         // differential load; every unit's ro and Cout on each side.
         // eqp,eqn = (gm1 + s Ca) / (12 gm_unit + 13/ro + s (Ca + 13 cout + cp)) ap,an
-        I(ap, eqp) <+ ddt(ca * V(ap, eqp));
-        I(an, eqn) <+ ddt(ca * V(an, eqn));
+        // with Ca = ca_fixed + code ca_step / (1 + s switch_r ca_step)
+        I(ap, eqp) <+ ddt(ca_fixed * V(ap, eqp)) + code * ddt(ca_step * V(unitp, vss));
+        I(an, eqn) <+ ddt(ca_fixed * V(an, eqn)) + code * ddt(ca_step * V(unitn, vss));
+
+        // SWITCHED UNIT
+        // A replica of one unit carries its charge whatever the code, so no node
+        // floats at code 0: switch_r ca_step d(unit)/dt + unit = V(ap, eqp).
+        I(unitp, vss) <+ V(unitp, vss) - V(ap, eqp) + ddt(switch_r * ca_step * V(unitp, vss));
+        I(unitn, vss) <+ V(unitn, vss) - V(an, eqn) + ddt(switch_r * ca_step * V(unitn, vss));
         I(eqp, vss) <+ -gm1 * V(ap, an) / 2 + 12 * gm_unit * V(eqp, eqn) / 2
                      + 13 * V(eqp, vss) / ro + ddt((13 * cout + cpar) * V(eqp, vss));
         I(eqn, vss) <+ gm1 * V(ap, an) / 2 - 12 * gm_unit * V(eqp, eqn) / 2

@@ -30,7 +30,7 @@ class FakeSetup:
 
 PARAMS = dict(follower_gain=0.85, follower_rout=150.0, gm1=50e-6, gm_unit=45e-6, ro=4e6, cout=7e-15,
               ca_fixed=1.6e-12, ca_step=1.4e-12, cp=0.25e-12, cp_step=0.01e-12, amp_gain=11.0, amp_pole=250e6,
-              trim_current=48e-9, slicer_range=0.25e-3, slicer_pole=90e6)
+              trim_current=48e-9, slicer_range=0.25e-3, slicer_pole=90e6, switch_r=430.0)
 
 
 # BANDWIDTH ERROR
@@ -104,10 +104,20 @@ def test_one_pole_amplifier():
 DECISION_FIGURES = {"step": 1.07e-3, "slicer_range": 0.24e-3, "slicer_pole": 91e6}
 
 
+def bank(code, omega, unit=1.4e-12, switch=430.0, fixed=1.6e-12):
+    """A bank's admittance: the fixed part, and code units each behind its switch."""
+    return 1j * omega * fixed + code * 1j * omega * unit / (1 + 1j * omega * switch * unit)
+
+
+def parts_at(code, omega, cp, **changes):
+    admittance = bank(code, omega, **changes)
+    return {"ca": admittance.imag / omega, "bank": admittance, "omega": omega, "cp": cp, "follower_gain": 0.85,
+            "follower_rout": 120.0, "amp_gain": 11.5, "amp_pole": 300e6}
+
+
 def test_ca_and_cp_are_linear_in_the_code():
-    low = {"ca": 1.6e-12, "cp": 0.30e-12, "follower_gain": 0.85, "follower_rout": 120.0, "amp_gain": 11.5,
-           "amp_pole": 300e6}
-    high = dict(low, ca=11.4e-12, cp=0.37e-12)
+    low = parts_at(0, 2 * np.pi * 47e6, 0.30e-12)
+    high = parts_at(7, 2 * np.pi * 7.2e6, 0.37e-12)
     unit_figures = {"gm1": 48e-6, "gm_unit": 47e-6, "ro": 4.5e6, "cout": 6e-15}
     params = model.parameters(low, high, unit_figures, DECISION_FIGURES)
     assert params.ca_fixed == pytest.approx(1.6e-12)
@@ -115,6 +125,7 @@ def test_ca_and_cp_are_linear_in_the_code():
     assert params.cp_step == pytest.approx(0.01e-12)
     assert params.cp == pytest.approx(0.30e-12 - 13 * 6e-15)
     assert params.gm1 == 48e-6 and params.gm_unit == 47e-6
+    assert params.switch_r == pytest.approx(430.0)
     assert params.slicer_range == 0.24e-3 and params.slicer_pole == 91e6
     # the model's own step at op,on, referred back through its own DC gain, is the measured one
     assert model.trim_step_opon(params) / model.dc_gain(params) == pytest.approx(1.07e-3)
@@ -147,13 +158,28 @@ def test_no_trim_current_gives_no_step():
 
 
 def test_parameters_refuse_a_missing_step():
-    low = {"ca": 1.6e-12, "cp": 0.30e-12, "follower_gain": 0.85, "follower_rout": 120.0, "amp_gain": 11.5,
-           "amp_pole": 300e6}
+    low = parts_at(0, 2 * np.pi * 47e6, 0.30e-12)
+    high = parts_at(7, 2 * np.pi * 7.2e6, 0.37e-12)
     unit_figures = {"gm1": 48e-6, "gm_unit": 47e-6, "ro": 4.5e6, "cout": 6e-15}
     with pytest.raises(KeyError):
-        model.parameters(low, dict(low, ca=11.4e-12), unit_figures, {"slicer_range": 2e-4, "slicer_pole": 9e7})
+        model.parameters(low, high, unit_figures, {"slicer_range": 2e-4, "slicer_pole": 9e7})
     with pytest.raises(MeasureError):
-        model.parameters(low, dict(low, ca=11.4e-12), unit_figures, dict(DECISION_FIGURES, step=-1.07e-3))
+        model.parameters(low, high, unit_figures, dict(DECISION_FIGURES, step=-1.07e-3))
+
+
+# BANK SWITCHES
+def test_switched_unit_is_recovered_at_any_frequency():
+    for high_hz in (1e6, 7.2e6, 100e6):
+        unit, switch = model.switched_unit(parts_at(0, 2 * np.pi * 47e6, 0.3e-12),
+                                           parts_at(7, 2 * np.pi * high_hz, 0.37e-12), 7)
+        assert unit == pytest.approx(1.4e-12) and switch == pytest.approx(430.0)
+
+
+@pytest.mark.parametrize("changes", [{"switch": -430.0}, {"unit": 0.0}])
+def test_bank_that_is_no_switched_capacitor_fails(changes):
+    with pytest.raises(MeasureError):
+        model.switched_unit(parts_at(0, 2 * np.pi * 47e6, 0.3e-12),
+                            parts_at(7, 2 * np.pi * 7.2e6, 0.37e-12, **changes), 7)
 
 
 # SLICER FITS
@@ -232,11 +258,11 @@ def test_decision_run_without_its_raw_files_fails(tmp_path):
 def expected(freq, code, p):
     """op - on over inp - inn from the nodal equations of one side."""
     s = 2j * np.pi * freq
-    ca = p["ca_fixed"] + code * p["ca_step"]
     shunt = 13 * p["cout"] + p["cp"] + code * p["cp_step"]
     load = 12 * p["gm_unit"] + 13 / p["ro"]
     result = []
     for each in s:
+        ca = p["ca_fixed"] + code * p["ca_step"] / (1 + each * p["switch_r"] * p["ca_step"])
         # ap and eqp of one side for an input of 2 V (1 V a side)
         matrix = np.array([[1 / p["follower_rout"] + each * ca, -each * ca],
                            [-p["gm1"] - each * ca, load + each * (shunt + ca)]])
