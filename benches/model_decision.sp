@@ -28,19 +28,19 @@ Rchn chn inn {rchannel}
 
 * CAL, CODE AND TRIM PINS
 * DC analyses run at trim code 16, or -16 with sign_select at 1. The transient
-* runs at code 48 and flips its sign at 0.5 ns and back at 3.5 ns.
+* runs at code 48 and flips its sign at 0.5 ns and back at 3 ns.
 Vcal cal 0 0
 Vcode code0 0 0
 Vcode1 code1 0 0
 Vcode2 code2 0 0
-Vselect sign_select 0 dc 0 pwl(0 0 0.5n 0 {0.5n+tpin} 1 3.5n 1 {3.5n+tpin} 0)
+Vselect sign_select 0 dc 0 pwl(0 0 0.5n 0 {0.5n+tpin} 1 3n 1 {3n+tpin} 0)
 Btsign trim_sign 0 v = {vdd} * v(sign_select)
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
-Vt5 trim5 0 dc 0 pwl(0 {vdd} 7n {vdd})
+Vt5 trim5 0 dc 0 pwl(0 {vdd} 6n {vdd})
 Vt6 trim6 0 0
 
 * DEVICE AND ITS LOAD
@@ -52,9 +52,10 @@ Cwire dout 0 20f
 save v(input) v(dout) v(vdd) v(xdut.op) v(xdut.on) v(trim5)
 
 * TRIP POINTS AT CODES 16 AND -16
-* A 1 mV sweep finds both crossings and a 0.05 mV sweep 4 mV wide resolves them.
+* A 1 mV sweep finds both crossings and a 0.05 mV sweep 3 mV wide resolves them.
 * Each analysis starts from a fresh operating point, which takes seconds, so
-* the two signs share each sweep.
+* the two signs share each sweep. Coarser steps cost more Newton iterations
+* than they save points (2 mV took twice as long at ss_cold).
 dc Vdiff -0.025 0.025 0.001 Vselect 0 1 1
 let trip_level = v(dout) - v(vdd)/2
 let plus_guess = 1
@@ -62,8 +63,8 @@ let minus_guess = 1
 meas dc plus_guess when trip_level=0 rise=1
 meas dc minus_guess when trip_level=0 rise=2
 if abs(plus_guess) lt 0.025 & abs(minus_guess) lt 0.025
-  let sweep_from = plus_guess - 0.002
-  let sweep_to = plus_guess + 0.002
+  let sweep_from = plus_guess - 0.0015
+  let sweep_to = plus_guess + 0.0015
   let sweep_shift = minus_guess - plus_guess
   alter @vshift[dc] = $&sweep_shift
   dc Vdiff $&sweep_from $&sweep_to 0.00005 Vselect 0 1 1
@@ -74,7 +75,7 @@ end
 * FULL-LEVEL FLIPS
 alter @vshift[dc] = 0
 alter @vdiff[dc] = 0
-tran 20p 7n
+tran 20p 6n
 let opon = v(xdut.op) - v(xdut.on)
 write flip.raw opon v(dout) v(trim5)
 .endc

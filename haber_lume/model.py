@@ -20,7 +20,7 @@ LOADS = 12
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 AMP_ROUT = 8.7e3  # ohm, amp_rout left at its default in model/haber_lume.va
 TANH_SPAN = 2 * math.atanh(0.8)  # 10 to 90% of a tanh, in units of its range
-FLIPS = (0.5e-9, 3.5e-9)  # times of the rising and falling flips in DECISION
+FLIPS = (0.5e-9, 3e-9)  # times of the rising and falling flips in DECISION
 SATURATED = 20  # op,on before a flip, in slicer ranges
 
 
