@@ -52,20 +52,22 @@ Cwire dout 0 20f
 save v(input) v(dout) v(vdd) v(xdut.op) v(xdut.on) v(trim5)
 
 * TRIP POINTS AT CODES 16 AND -16
-* A 1 mV sweep finds both crossings and a 0.05 mV sweep 3 mV wide resolves them.
-* Each analysis starts from a fresh operating point, which takes seconds, so
-* the two signs share each sweep. Coarser steps cost more Newton iterations
-* than they save points (2 mV took twice as long at ss_cold).
-dc Vdiff -0.025 0.025 0.001 Vselect 0 1 1
+* A 1 mV sweep finds both crossings, code 16's above zero and code -16's below,
+* and a 0.05 mV sweep 3 mV wide resolves them. Each analysis starts from a fresh
+* operating point, which takes seconds, so the two signs share each sweep.
+* Coarser steps cost more Newton iterations than they save points (2 mV took
+* twice as long at ss_cold).
+alter @vshift[dc] = -0.025
+dc Vdiff 0 0.025 0.001 Vselect 0 1 1
 let trip_level = v(dout) - v(vdd)/2
-let plus_guess = 1
-let minus_guess = 1
+let plus_guess = -1
+let minus_guess = -1
 meas dc plus_guess when trip_level=0 rise=1
 meas dc minus_guess when trip_level=0 rise=2
-if abs(plus_guess) lt 0.025 & abs(minus_guess) lt 0.025
+if plus_guess gt 0 & plus_guess lt 0.025 & minus_guess gt 0 & minus_guess lt 0.025
   let sweep_from = plus_guess - 0.0015
   let sweep_to = plus_guess + 0.0015
-  let sweep_shift = minus_guess - plus_guess
+  let sweep_shift = minus_guess - 0.025 - plus_guess
   alter @vshift[dc] = $&sweep_shift
   dc Vdiff $&sweep_from $&sweep_to 0.00005 Vselect 0 1 1
   let opon = v(xdut.op) - v(xdut.on)
