@@ -4,9 +4,15 @@ Code map and long pattern
 The code map and the long-pattern run use the Verilog-A model of the chain
 (*Verilog-A model of the chain*), with its parameters taken at each corner from
 block runs on the extracted gm_core and the other blocks as schematics. The
-model follows the transistor chain's bandwidth to within 4.8% at codes 0 and 7
-at every corner. These runs are too long for CI. The figures below come from
-commit e09f08a, except where a paragraph names another.
+model followed the transistor chain's bandwidth to within 4.8% at codes 0 and 7
+at every corner then. These runs are too long for CI. The figures below come
+from commit e09f08a, except where a paragraph names another. The model has
+since had its slicer's range and pole measured (0.16 to 0.49 mV and 80 to
+102 MHz, where these runs had 2 mV and 150 MHz) and the bank's switch
+resistance added, so these tables are a record of that model only. The map
+at tt on commit a79cbee opens the same codes at every pole except code 3 at
+1 MHz, which now counts 3 errors, with eyes up to 4 mV smaller at codes 1 to 4
+(*Verilog-A model of the chain*).
 
 Code map
 --------
@@ -79,8 +85,8 @@ At 100 Mb/s the codes that are open at all four corners are:
   preamble should therefore pick the code by its eye rather than by the
   nominal zero.
 - Some cells have an open op,on eye of a few mV but one error at dout. The
-  model's slicer is a tanh with a 2 mV range and a 150 MHz pole, so a small
-  eye at its input is narrowed further at dout.
+  model's slicer was then a tanh with a 2 mV range and a 150 MHz pole, so a
+  small eye at its input was narrowed further at dout.
 
 
 tt:

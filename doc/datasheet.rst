@@ -379,15 +379,20 @@ Behavioural model
 -----------------
 
 ``model/haber_lume.va`` is a Verilog-A model of the chain for OpenVAF, with
-the pins of the block. It holds the follower (gain and output resistance),
-the Gm-C lead (gm1, twelve load units, every unit's ro and Cout, Ca and Cp at
-the code), post_amp (gain and one pole) and a slicer with a continuous tanh
-limiter. The ``model`` bench sets its parameters at each corner from block
-runs on the extracted core and holds its equalized bandwidth to the
-transistor chain's, which the model_agreement row in the table above limits
-to 15%. The model reads 0.1 to 0.6% from the chain at code 0 and 1.7 to 4.8%
-high at code 7 at the four corners, in the run of the table above. The equations, the source of every parameter and the agreement at
-every corner are in *Verilog-A model of the chain*.
+the pins of the block, cal and the trim pins included. It holds the cal
+short and an input offset, the follower (gain and output resistance), the
+Gm-C lead (gm1, twelve load units, every unit's ro and Cout, Ca with the bank's
+switch resistance, and Cp at the code), post_amp (gain and one pole), the trim
+DAC as a current at op,on and a slicer with a continuous tanh limiter. The
+``model`` bench sets its parameters at each corner from runs on the extracted
+core and the other blocks' schematics, the trim step and the slicer's range and
+pole included, and holds its equalized bandwidth to the transistor chain's,
+which the model_agreement row in the table above limits to 15%. The run of
+that table predates the switch resistance. With it, the model reads 0.02 to
+1.43% high at code 0 and 0.54 to 0.74% high at code 7 at the five corners
+(``signoff sim signoff/haber_lume.toml model`` on commit a79cbee). The
+equations, the source of every parameter and the agreement at every corner
+are in *Verilog-A model of the chain*.
 
 Code selection
 --------------
