@@ -79,16 +79,16 @@ module haber_lume(inp, inn, code0, code1, code2, cal, trim_sign, trim0, trim1, t
         // with Ca = ca_fixed + code ca_step / (1 + s switch_r ca_step)
         I(ap, eqp) <+ ddt(ca_fixed * V(ap, eqp)) + code * ddt(ca_step * V(unitp, vss));
         I(an, eqn) <+ ddt(ca_fixed * V(an, eqn)) + code * ddt(ca_step * V(unitn, vss));
+        I(eqp, vss) <+ -gm1 * V(ap, an) / 2 + 12 * gm_unit * V(eqp, eqn) / 2
+                     + 13 * V(eqp, vss) / ro + ddt((13 * cout + cpar) * V(eqp, vss));
+        I(eqn, vss) <+ gm1 * V(ap, an) / 2 - 12 * gm_unit * V(eqp, eqn) / 2
+                     + 13 * V(eqn, vss) / ro + ddt((13 * cout + cpar) * V(eqn, vss));
 
         // SWITCHED UNIT
         // A replica of one unit carries its charge whatever the code, so no node
         // floats at code 0: switch_r ca_step d(unit)/dt + unit = V(ap, eqp).
         I(unitp, vss) <+ V(unitp, vss) - V(ap, eqp) + ddt(switch_r * ca_step * V(unitp, vss));
         I(unitn, vss) <+ V(unitn, vss) - V(an, eqn) + ddt(switch_r * ca_step * V(unitn, vss));
-        I(eqp, vss) <+ -gm1 * V(ap, an) / 2 + 12 * gm_unit * V(eqp, eqn) / 2
-                     + 13 * V(eqp, vss) / ro + ddt((13 * cout + cpar) * V(eqp, vss));
-        I(eqn, vss) <+ gm1 * V(ap, an) / 2 - 12 * gm_unit * V(eqp, eqn) / 2
-                     + 13 * V(eqn, vss) / ro + ddt((13 * cout + cpar) * V(eqn, vss));
 
         // POST_AMP
         // op,on = +-A (eqp - eqn)/2 / (1 + s/(2 pi fp))
