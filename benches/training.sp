@@ -10,7 +10,7 @@ haber-lume training through the controller, Verilog-A model of the chain
 .param in0={code_in-2*floor(code_in/2)} in1={floor(code_in/2)-2*floor(code_in/4)} in2={floor(code_in/4)}
 .param follower_gain=0.87 follower_rout=120 gm1=48e-6 gm_unit=48e-6 ro=5e6 cout=10e-15
 .param ca_fixed=1.59e-12 ca_step=1.4e-12 cp=0.2e-12 cp_step=0 amp_gain=10 amp_pole=300e6
-.param trim_current=0.1e-6 slicer_range=2e-3 slicer_pole=150e6
+.param switch_r=0 trim_current=50e-9 slicer_range=2e-3 slicer_pole=150e6
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ Cchn inn 0 {cchannel}
 Nchain inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 dout vdd 0 chain
 .model chain haber_lume follower_gain={follower_gain} follower_rout={follower_rout}
 + gm1={gm1} gm_unit={gm_unit} ro={ro} cout={cout} ca_fixed={ca_fixed} ca_step={ca_step}
-+ cp={cp} cp_step={cp_step} amp_gain={amp_gain} amp_pole={amp_pole}
++ switch_r={switch_r} cp={cp} cp_step={cp_step} amp_gain={amp_gain} amp_pole={amp_pole}
 + trim_current={trim_current} slicer_range={slicer_range} slicer_pole={slicer_pole} offset={chain_offset}
 Cwire dout 0 20f
 

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import os
 import re
 import sys
@@ -8,14 +9,17 @@ import numpy as np
 
 from . import cosim
 from .bits import BitError, count_errors, prbs7
+from .cal_loop import SEED, sample_header
 from .code_map import nearest, receive
 from .ctrl_tb import BenchError
 from .measure import MeasureError
 from .model import OSDI, measure, trim_step_opon
+from .noise import logged
 from .raw import RawError, read_raw
 from .spice import Setup, SpiceError
 
 TEMPLATE = "benches/training.sp"
+OFFSET = "benches/offset.sp"
 CHANNEL_POLE = 5e6
 PERIOD = 127
 # calibration and training take at most 15,913 bits (doc/controller.rst)
@@ -136,6 +140,19 @@ def place_clock(setup, values, bit_time):
     return Clock(tx_delay, offsets[0], phases, errors)
 
 
+def die_offset(setup):
+    """Input offset and op_first_bit_mv of the worst die of make yield at this corner, on transistors.
+
+    A run without a sample builds that die's header; a sample run keeps its own.
+    """
+    die = copy.copy(setup)
+    seed = os.environ.get("SIGNOFF_SEED")
+    if not seed:
+        die.header = sample_header(setup.header, SEED)
+    log = (die.run("die_offset", OFFSET) / "run.log").read_text()
+    return int(seed or SEED), logged(log, "offset_mv") / 1e3, logged(log, "op_first_bit_mv")
+
+
 def train(setup, values, clock, bit_time):
     tstop = TRAIN_AT + (MAX_PREAMBLE_BITS + 2 * PERIOD + MAX_LATENCY_BITS + SETTLE_BITS) * bit_time
     run = {**values, "reset_at": RESET_AT, "train_at": TRAIN_AT, "tstop": tstop}
@@ -181,7 +198,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Training of the model chain through the controller")
     parser.add_argument("--pole", type=float, default=CHANNEL_POLE,
                         help="channel pole in Hz, unless signoff sets fchan")
-    parser.add_argument("--offset-mv", type=float, help="the die's input offset instead of the worst yield seed's")
     args = parser.parse_args(argv)
     bitrate = float(os.environ.get("SIGNOFF_BITRATE", "100e6"))
     bit_time = 1 / bitrate
@@ -189,7 +205,7 @@ def main(argv=None):
     try:
         setup = Setup()
         params = measure(setup).params
-        offset = args.offset_mv / 1e3
+        seed, offset, first_bit_mv = die_offset(setup)
         code_in = nearest(params, pole)
         values = {"code_in": code_in, "fchan": pole, "bitrate": bitrate, "chain_offset": offset,
                   **asdict(params)}
@@ -204,6 +220,8 @@ def main(argv=None):
         print(f"training: {error}", file=sys.stderr)
         return 1
 
+    print(f"seed = {seed}")
+    print(f"op_first_bit_mv = {first_bit_mv:.4f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"code_in = {code_in}")
     print(f"tx_offset_ns = {clock.tx_offset * 1e9:.4f}")
