@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # KLayout runs at once (parallel fault builds) break each other. Each run gets its own.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
-.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png flow-power follower-sweep crossings yield code-map long-pattern datasheet clean
+.PHONY: setup test model layout layout-png chain stimulus ctrl-tb flow flow-png flow-power follower-sweep crossings yield cal-loop code-map long-pattern datasheet clean
 
 setup: $(BIN)/pytest
 
@@ -145,6 +145,20 @@ yield: setup layout
 	  --input-offsets=$(INPUT_OFFSETS) --reference-sigma-mv $(REFERENCE_SIGMA) --drift-corner $(DRIFT_CORNER) \
 	  > build/yield/record.txt || status=1; \
 	cat build/yield/record.txt; \
+	exit $$status
+
+# OUTSIDE CI: CALIBRATION THROUGH THE CONTROLLER ON MORE DIES
+# CI runs cal_loop on the worst die of make yield; this records CAL_SAMPLES fixed-seed dies.
+CAL_SAMPLES ?= 20
+CAL_CORNERS ?= tt
+
+cal-loop: setup layout
+	@mkdir -p build/cal_loop; status=0; \
+	$(SIGNOFF_SIM) sweeps/cal_loop.toml cal_loop --corner $(CAL_CORNERS) --samples $(CAL_SAMPLES) -j $(CORES) \
+	  --out build/cal_loop/run > build/cal_loop/sim.txt 2>&1; \
+	$(BIN)/python -m haber_lume.cal_loop_record build/cal_loop/run --corners $(CAL_CORNERS) --samples $(CAL_SAMPLES) \
+	  > build/cal_loop/record.txt || status=1; \
+	cat build/cal_loop/record.txt; \
 	exit $$status
 
 # OUTSIDE CI: MODEL RECORDS

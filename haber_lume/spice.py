@@ -43,8 +43,12 @@ class Setup:
             lines.append(f"osdi {path}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, template, params=None, osdi=()):
-        """Run a bench deck with the corner's header, the cells, parameter overrides and extra OSDI models."""
+    def run(self, name, template, params=None, osdi=(), includes=None):
+        """Run a bench deck with the corner's header, the cells, parameter overrides and extra OSDI models.
+
+        includes maps a file that the deck includes, as the deck names it, to a file to include in its place.
+        """
+        includes = dict(includes or {})
         body = (ROOT / template).read_text().splitlines()
         title, body = body[0], body[1:]
         while body and body[-1].strip().lower() in ("", ".end"):
@@ -54,10 +58,14 @@ class Setup:
         deck = [title, self.header.rstrip(), f".include {self.netlist}"]
         for line in body:
             words = line.split()
-            if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            if len(words) == 2 and words[0].lower() == ".include" and words[1] in includes:
+                line = f".include {Path(includes.pop(words[1])).resolve()}"
+            elif len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
                 beside = (ROOT / template).parent / words[1]
                 line = f".include {beside if beside.exists() else ROOT / words[1]}"
             deck.append(line)
+        if includes:
+            raise SpiceError(f"{template} does not include {', '.join(includes)}")
         deck += [line for line in self.header.splitlines() if line.lower().startswith(".param")]
         if overrides:
             deck.append(f".param {overrides}")
