@@ -31,6 +31,9 @@ CAL_BITS = 441  # doc/controller.rst
 MARGIN_BITS = 10
 NOISE_STEP = 0.5e-9
 NOISE_SEED = 1
+# bits after cal rises, inside the controller's 64-bit wait at trim 0, where op,on
+# carries the source's noise alone
+WINDOW_BITS = (20, 60)
 SAME_DIE_MV = 0.001  # op_first_bit_mv of two runs of one die, largest difference
 LOADS = ("load1", "load2")
 
@@ -64,6 +67,7 @@ class Loop:
     trim_code: int  # signed, from the pins at the end
     first_bit_mv: float
     analysis_s: float
+    window_noise_mv: float  # rms of op,on in the settling wait, trend removed
 
     def bits(self, bit_time):
         return (self.done - self.request) / bit_time
@@ -266,9 +270,24 @@ def read_loop(folder, vdd, bit_time):
         sign, magnitude = pin_levels(plot, -1)
         trim_code = signed_trim(sign, magnitude, threshold)
         first_bit = float(plot["slicer_in"][0]) * 1e3
+        cal = rising_edge(time, plot["cal"], threshold, request)
+        if cal is None:
+            raise MeasureError("cal never rose")
+        window_noise = settled_rms(time, plot["slicer_in"], cal + WINDOW_BITS[0] * bit_time,
+                                   cal + WINDOW_BITS[1] * bit_time)
     except RawError as error:
         raise MeasureError(f"transient output: {error}") from None
-    return Loop(request, done, trim_code, first_bit, float(times[0]))
+    return Loop(request, done, trim_code, first_bit, float(times[0]), window_noise * 1e3)
+
+
+def settled_rms(time, level, start, stop, step=0.1e-9):
+    """Rms of a waveform between start and stop about its straight-line trend, on a uniform grid."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the noise window lies outside the run")
+    grid = np.arange(start, stop, step)
+    values = np.interp(grid, time, level)
+    trend = np.polyval(np.polyfit(grid, values, 1), grid)
+    return float(np.sqrt(np.mean((values - trend) ** 2)))
 
 
 def same_die(figures):
@@ -353,6 +372,7 @@ def main(argv=None):
     print(f"input_noise_sigma_mv = {sigma * 1e3:.4f}")
     print(f"The noise source's samples, {noise_step * 1e9:g} ns apart, are sized so that it makes "
           f"noise_mv at op,on, the rms of the bench's own .noise run with cal high.")
+    print(f"window_noise_mv = {loop.window_noise_mv:.4f}")
     print(f"cal_bits = {loop.bits(bit_time):.2f}")
     print(f"trim_code = {loop.trim_code}")
     print(f"residual_mv = {residual:.4f}")
