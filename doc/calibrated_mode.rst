@@ -90,6 +90,10 @@ operating point, so the residual is quantization only. The controller takes
 the majority of 16 dout samples a decision, and ``trim`` prints what such a
 vote leaves of the input noise as an estimate.
 
+The controller's own calibration of the transistor chain, with a seeded noise
+source at the follower's gate, is the bench ``cal_loop``
+(``doc/cal_loop.rst``).
+
 Benches and rows
 ----------------
 

@@ -255,8 +255,10 @@ reason.
        (estimates). ``ctrl_tb``: with two steps of seeded noise on every
        sample the cases ``calibration_positive`` and ``calibration_negative``
        end 0.4 and 0.3 steps from the offset (1.4 steps before the fine
-       step). Open: ``cal_loop`` with a seeded noise source comes with the
-       loops closed through the controller.
+       step). ``cal_loop`` (the controller on the transistor chain through
+       d_cosim, seeded noise at the follower's gate sized from its own
+       ``.noise`` run, seed 14): residual 0.03 to 0.47 mV, at most 0.43 steps,
+       at the five corners (``doc/cal_loop.rst``).
    * - 20
      - A fixed noise budget set against the ff_cold eye gives Q = 6.4 at the
        hot crossing, and nothing measured the noise.
@@ -305,7 +307,9 @@ reason.
        sample within 0.1 uV with the two blocks in place, and offset_sigma
        stayed 14.69 mV. ``trim`` prints ``op_first_bit_mv`` in every sample,
        and ``make yield`` refuses a calibrated sample whose figure differs
-       from that of ``offset`` on the same seed. Done.
+       from that of ``offset`` on the same seed. ``cal_loop`` prints it from
+       each of its three runs and matches make yield's seed 14 (-17.4713 mV
+       at tt, -17.1416 mV at ff_cold). Done.
    * - 24
      - Each eye edge is floored to a step, so codes whose eyes differ by one
        or two steps would fail a one-step bar.

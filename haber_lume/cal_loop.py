@@ -317,7 +317,7 @@ def main(argv=None):
         else:
             setup.header = sample_header(setup.header, SEED)
             seed, built = SEED, True
-        (setup.folder / "sample_header.spice").write_text(setup.header)
+        (setup.folder / "bench_header.spice").write_text(setup.header)
 
         # TOPS
         tops = setup.folder / "tops"
