@@ -13,9 +13,11 @@ from haber_lume.cal_loop import (
     same_die,
     sample_header,
 )
+from haber_lume.cal_loop_record import samples, table
 from haber_lume.cosim import signed_trim
 from haber_lume.measure import MeasureError
 from haber_lume.noise import integrated_rms
+from haber_lume.yield_record import RecordError
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -205,3 +207,30 @@ def test_runs_of_different_dies_are_refused():
     assert same_die({"a": -17.4713, "b": -17.4713}) == pytest.approx(0)
     with pytest.raises(MeasureError):
         same_die({"a": -17.4713, "b": -17.4813})
+
+
+# RECORD OF MORE DIES
+def write_sample(base, seed, residual_lsb=0.3, printed_seed=None):
+    folder = base / "spec" / "cal_loop" / f"tt_sample_{seed}"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(SAMPLE_TT.replace("seed=14", f"seed={seed}"))
+    figures = {"seed": printed_seed or seed, "offset_mv": -3.0, "op_first_bit_mv": -38.3667, "trim_code": 3,
+               "residual_mv": 0.2, "lsb_mv": 1.1, "residual_lsb": residual_lsb, "cal_bits": 441.6,
+               "input_noise_sigma_mv": 0.54, "transient_cpu_s": 800}
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_record_lists_every_sample(tmp_path):
+    write_sample(tmp_path, 1)
+    write_sample(tmp_path, 2, residual_lsb=2.5)
+    text = table("tt", samples(tmp_path, "tt", 2))
+    assert "1 of 2 samples above 2 LSB" in text and "(seed 2)" in text
+
+
+def test_record_refuses_a_missing_sample_or_seed(tmp_path):
+    write_sample(tmp_path, 1)
+    with pytest.raises(RecordError):
+        samples(tmp_path, "tt", 2)
+    write_sample(tmp_path, 2, printed_seed=14)
+    with pytest.raises(RecordError):
+        samples(tmp_path, "tt", 2)
