@@ -220,6 +220,40 @@ More dies
 default), each with signoff's own sample header, and prints a table of seed,
 offset, op_first_bit_mv, trim code, residual and cal_bits from
 ``build/cal_loop/record.txt``. It fails when a run or a figure is missing.
-At about 15 CPU-minutes a sample, 20 samples take five CPU-hours.
+signoff also runs the nominal bench beside the samples, which is seed 14
+again. At about 15 CPU-minutes a run, 20 samples take about five CPU-hours.
 
-SAMPLE_TABLE
+``make cal-loop CAL_SAMPLES=2 CORES=1`` on commit cc21fb9 gave, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Offset (mV)
+     - op_first_bit_mv
+     - trim_code
+     - residual_mv
+     - residual_lsb
+     - cal_bits
+     - Transient (s)
+   * - 1
+     - 1.23
+     - -38.3667
+     - -1
+     - 0.148
+     - 0.139
+     - 441.6
+     - 1157
+   * - 14 (nominal run)
+     - -35.54
+     - -17.4713
+     - 32
+     - -0.030
+     - 0.025
+     - 441.6
+     - 777
+
+Seed 1 draws the die of ``make yield``'s sample 1 (-38.3667 mV) and lands on
+the DC search's code and residual. Its transient is the dearest so far,
+because a die near zero offset sits at its trip point, and the slicer toggles
+on noise, from the first decision on.
