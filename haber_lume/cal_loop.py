@@ -332,7 +332,7 @@ def main(argv=None):
 
         # CALIBRATION THROUGH THE CONTROLLER
         work = setup.folder / "transient"
-        compile_logic(work)
+        compile_logic(work, bit_time, 0.0, [bit_time / 2] * 8)
         times, values = noise_samples(sigma, noise_step, start, stop)
         noisy = tops / "haber_lume_noisy.spice"
         noisy.write_text(noisy_top(top_text, pwl_source(times, values)))
