@@ -62,10 +62,13 @@ Cwire dout 0 20f
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
-save cal_req cal done fail busy trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 xdut.op xdut.on
+save vdd cal_req cal done fail busy trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 xdut.op xdut.on dout code0 code1 code2
 run
 rusage time
 let slicer_in = v(xdut.op) - v(xdut.on)
-write cal_loop.raw v(cal_req) v(cal) v(done) v(fail) v(busy) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) slicer_in
+let code_word = (v(code0) + 2 * v(code1) + 4 * v(code2)) / v(vdd)
+let trim_magnitude = v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5) + 64 * v(trim6)
+let trim_word = (1 - 2 * v(trim_sign) / v(vdd)) * trim_magnitude / v(vdd)
+write cal_loop.raw v(cal_req) v(cal) v(done) v(fail) v(busy) v(trim_sign) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) slicer_in v(dout) code_word trim_word
 .endc
 .end

@@ -41,6 +41,10 @@ Nchain inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 tri
 + trim_current={trim_current} slicer_range={slicer_range} slicer_pole={slicer_pole} offset={chain_offset}
 Cwire dout 0 20f
 
+* The model runs at ngspice's default reltol of 1e-3 instead of the project's 1e-4.
+* At ff_cold the controller then chose the same code and trim with no error after
+* training, its eye read 76 steps against 78, and the transient took 34 s against 57 s.
+.option reltol=1e-3
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

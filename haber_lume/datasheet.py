@@ -616,7 +616,7 @@ def mode_traces(raw, names, first_bit, bit_time):
 def plot_timing(path, bits, traces, labels, title, label, source):
     fig, axes = plt.subplots(len(traces), 1, figsize=SIZE, dpi=DPI, sharex=True)
     for axis, (name, wave) in zip(axes, traces.items()):
-        axis.plot(bits, wave, linewidth=0.6, drawstyle="steps-post" if name != "v(dout)" else "default")
+        axis.plot(bits, wave, linewidth=0.6 if name != "v(dout)" else 0.2, rasterized=True)
         axis.set_ylabel(labels[name], fontsize=7, rotation=0, ha="right", va="center")
         axis.tick_params(labelsize=6)
         axis.grid(True, linewidth=0.3)
@@ -627,6 +627,21 @@ def plot_timing(path, bits, traces, labels, title, label, source):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path)
     plt.close(fig)
+
+
+MODE_LABELS = {"v(cal)": "cal", "trim_word": "trim", "code_word": "code", "v(dout)": "dout", "v(done)": "done"}
+
+
+def mode_diagram(run, bench, folder, raw, request, title, path, label):
+    """Timing diagram of one closed-loop run at tt, from its request on."""
+    work = run / "spec" / bench / TYPICAL / folder
+    deck = work / "run.sp"
+    params = deck_params(deck)
+    bit_time = 1 / deck_number(params, "bitrate", deck)
+    bits, traces = mode_traces(work / raw, list(MODE_LABELS), deck_number(params, request, deck), bit_time)
+    keep = bits >= -20
+    plot_timing(path, bits[keep], {name: wave[keep] for name, wave in traces.items()}, MODE_LABELS, title, label,
+                "model" if bench == "training" else plot_source(bench_source(run, bench)))
 
 
 # MAIN
@@ -648,6 +663,11 @@ def build(run, label, out, config):
     plot_response(out / "datasheet_response.png", responses, label, bench_source(run, "eq_ac"))
     plot_codes(out / "datasheet_codes.png", codes, corners, label, bench_source(run, "eq_ac"))
     plot_eyes(out / "datasheet_eye.png", eyes, heights, label, bench_source(run, "ber"))
+    mode_diagram(run, "cal_loop", "transient", "cal_loop.raw", "tcal",
+                 "Calibration through the controller, tt, seed 14", out / "datasheet_calibration.png", label)
+    mode_diagram(run, "training", "training", "training.raw", "train_at",
+                 "Calibration and training through the controller, 5 MHz channel, tt", out / "datasheet_training.png",
+                 label)
     (out / "datasheet_table.rst").write_text("\n".join(table) + "\n")
     (out / "datasheet_noise.rst").write_text("\n".join(noise) + "\n")
     return worst
