@@ -200,17 +200,41 @@ half a step, which is what a fine step of 64 votes can resolve against about
 Cost
 ----
 
-The bench costs 8 to 17 CPU-minutes a corner, two to three times the five
-that CI's budget allows it. Almost all of it is the transient, on about
-42,000 time points at tt. The points are dense where the search sits near the
-trip point, from about 2 us to the end, because the noise then toggles the
-slicer and each dout edge takes some twenty steps. The fine step alone holds
-the chain at its trip point for 207 bits. In the settling wait, with dout
-still, the noise's kinks hold the step near 0.2 ns. With the points 1 ns
-apart the tt transient took 764 s against 882 s, so the spacing is not the
-lever. The bench keeps the controller's own timing and the chain whole, so we
-have not found a way under five minutes that keeps the noise. ``signoff/pending``
-lists the overrun.
+Almost all of the bench's time is the transient. The points are dense where
+the search sits near the trip point, from about 2 us to the end, because the
+noise then toggles the slicer and each dout edge takes some twenty steps. The
+fine step alone holds the chain at its trip point for 207 bits. In the
+settling wait, with dout still, the noise's kinks hold the step near 0.2 ns.
+
+Three changes were tried, each on the seed-14 die:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Transient analysis time
+     - Outcome
+   * - Noise points 1 ns apart, reltol 1e-4
+     - tt 764 s against 882 s
+     - Same code; not taken, little gain
+   * - reltol 1e-3, ngspice's default, for the transient only
+     - tt 389 s against 882 s (``/tmp`` rerun of the tt run folder, then
+       the five corners below)
+     - Same code 32 at the same bit, op,on's first point within 1e-6 mV;
+       taken
+   * - Noise points 1 ns apart with reltol 1e-3
+     - tt 337 s, ff_cold 429 s against 427 and 550 s
+     - The transient's op,on noise fell to 1.25 and 1.08 mV against the
+       ``.noise`` run's 1.77 and 1.57 mV, because the coarser source loses the
+       band that the decision sees; not taken
+
+With the transient at reltol 1e-3 (commit 9b13558, ``signoff sim
+signoff/haber_lume.toml cal_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j
+5`` on a machine running eight simulations), the whole bench took 476 s at
+tt, 447 s at ss_hot, 330 s at ss_cold, 604 s at ff_cold and 578 s at ff_hot,
+41 CPU-minutes for the five corners, and gave the same codes and residuals
+as the table above. That is still above the five minutes a corner planned
+for it, and ``signoff/pending`` lists the overrun.
 
 More dies
 ---------

@@ -222,6 +222,100 @@ testbench and its flow are described in ``doc/controller.rst``.
      - The chosen eye in trim steps, and whether an edge of it met the
        search window or the DAC's end
 
+Operating modes
+---------------
+
+The block has three modes. The first needs no logic, and the other two need
+``haber_lume_ctrl`` on the receiver's bit clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Mode
+     - Pins
+     - Use
+   * - Manual
+     - code0..code2 set by the system, cal low, trim pins at zero or at a
+       stored code
+     - A known channel and a die whose offset leaves enough eye; the code is
+       the one nearest the channel pole (*Code selection*)
+   * - Calibrated
+     - The controller drives cal and the trim pins after a rising edge on
+       cal_req, and code_in passes to the code pins
+     - Every die, at power-up and after a change of temperature; no preamble
+       is needed, since the input is shorted inside the block
+   * - Trained
+     - The controller calibrates, then drives code0..code2 and the trim pins
+       after a rising edge on train_req
+     - A channel whose pole is not known, with a repeated PRBS7 preamble
+       from the transmitter
+
+Calibration takes 441 bits at 100 Mb/s (4.4 us) from the request to done.
+Calibration and training take at most 15,913 bits (159 us) by the
+controller's own count, and the transmitter must send PRBS7 for that long
+after train_req. On the model of the chain with the worst die of ``make
+yield`` (-34.7 to -37.0 mV of offset), training through the 5 MHz channel
+took 7,113 to 11,370 bits over the five corners and 4,193 bits through the
+1 MHz channel at tt (*Training through the controller on the model*).
+
+.. figure:: datasheet_calibration.png
+
+   Calibration of the worst die of ``make yield`` (seed 14) at tt by the
+   controller through d_cosim on the transistor chain, with seeded noise at
+   the follower's gate (``cal_loop``). The trim settles on code 32 and leaves
+   0.03 mV of offset.
+
+.. figure:: datasheet_training.png
+
+   Calibration and training of the same die's offset on the Verilog-A model
+   through the 5 MHz channel at tt (``training``). After calibration each code
+   is tried with the trim stepped above and below, and code 0 is kept with the
+   trim at its eye's middle.
+
+The closed loops at every corner, from the runs behind this datasheet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Residual after calibration, seed 14, transistor chain (LSB)
+     - 0.03
+     - 0.14
+     - 0.24
+     - 0.42
+     - 0.43
+   * - Code chosen by training, 5 MHz channel, model
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - Errors over a PRBS7 period after training
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Error-free channel range at 100 Mb/s: some code receives PRBS7 without
+error at every corner for channel poles of 1 MHz and above, and training
+finds it (``make training-map``, *Training through the controller on the
+model*). At 50 Mb/s the model also receives the 0.7 and 0.5 MHz channels at
+tt and ff_cold (*Code selection*). Q and the error rate that it extrapolates
+to are given at every corner under *Noise and error rate*.
+
+Recalibration: calibrated at 27 C, the residual grew to 3.0 mV sigma and
+5.4 mV at worst at -40 and 105 C over 20 seeds, about 0.07 mV/K for the
+worst seed (``make yield``). Calibrate again after a temperature change of
+about 15 C to keep the residual near 1 mV, which costs 441 bits without a
+preamble.
+
 Operating conditions
 --------------------
 

@@ -199,9 +199,10 @@ reason.
        ``ber_code1`` (the whole chain with code 1 forced) at ff_cold and
        ff_hot, outside CI: 62.6 and 55.0 mV against 45.6 and 44.4 mV with
        code 0, recorded in ``doc/code_map.rst``. ``ctrl_tb``'s case
-       ``widest_code`` gives the code with the widest stand-in eye. Open:
-       training on the model, where the eyes come from the chain, comes with
-       the loops closed through the controller.
+       ``widest_code`` gives the code with the widest stand-in eye.
+       ``training`` on the model chooses code 1 at ff_cold and ff_hot and
+       code 0 at the other corners through the 5 MHz channel, each the
+       widest of its code-map row (``doc/training.rst``).
    * - 17
      - A trim range sized for calibration alone (+/-60 mV) leaves training's
        eye search nothing on one side for a die calibrated near full scale,
@@ -221,8 +222,11 @@ reason.
        ``ctrl_tb`` (row ``ctrl_bench``): the dies at +60 and -60 mV train to
        code 1 with trims 52 and -61 against eye centres of 52.1 and -60.1, ``eye_beyond_window``
        and ``edge_past_dac_end`` end clamped, and a watcher finds no trial
-       outside the window. Open: ``training`` on the model with that
-       offset comes with the loops closed through the controller.
+       outside the window. ``training`` (the controller on the model
+       through d_cosim, with the -35 to -37 mV offset of the worst die of
+       ``make yield`` at each corner) ends at every corner with trims of 29
+       to 35, no edge clamped and no error after training
+       (``doc/training.rst``).
    * - 18
      - A trim unit current copied from the constant-gm bias follows I/gm of
        the post_amp pair, x1.3 from 27 to 105 C, while a threshold offset
@@ -294,8 +298,12 @@ reason.
      - CI runs the calibration search on 30 seeds at tt only, as DC
        operating points, and the calibrated error counts and the drift are
        ``make yield`` records.
-     - The CPU time of ``.ci/run`` is in the README, the controller's bench
-       and flow included. Open for the loops closed through the controller.
+     - CI runs ``training`` through the 5 MHz channel at every corner,
+       ``training_slow`` through the 1 MHz channel at tt and ``cal_loop`` on
+       one seed at every corner. Every channel from 0.7 to 5 MHz at every
+       corner is the record of ``make training-map`` (``doc/training.rst``),
+       and more calibration seeds that of ``make cal-loop``
+       (``doc/cal_loop.rst``). The CPU time of ``.ci/run`` is in the README.
    * - 23
      - Instances added ahead of the existing ones change which devices
        mismatch sample k draws, so the offset and yield records would be
@@ -318,9 +326,10 @@ reason.
        bar is two steps.
      - The controller takes the lowest code whose eye is within two steps
        of the widest. ``ctrl_tb``: ``tie_to_lower_code`` (codes 2 and 3 at
-       61 and 62 steps) chooses code 2. Open: ``training``
-       (``eye_shortfall_lsb`` at most 2) comes with the loops closed through
-       the controller.
+       61 and 62 steps) chooses code 2. Rows ``training_eye`` and
+       ``training_slow_eye`` (``eye_shortfall_lsb`` at most 2): 0 steps at
+       the five corners through the 5 MHz channel and at tt through the
+       1 MHz channel (``doc/training.rst``).
    * - 27
      - At ff_hot the post_amp pair and its cascodes leave saturation (pair
        -55 mV, cascode -37 mV below Vdsat), and its gain falls from 11.5 to

@@ -48,6 +48,19 @@ empty).
 Every figure here is from ``signoff sim``, gm_core as its extracted layout
 and the other blocks as schematics.
 
+The calibrated column uses the DC trim search, not the controller, and the
+record's second line says so. The controller calibrating the transistor chain
+through d_cosim (``cal_loop``, *Calibration through the controller on
+transistors*) costs 5.5 to 10 CPU-minutes a die with its seeded noise, which
+is about 6 CPU-hours for the 40 dies of both corners, and a calibrated ``ber``
+run adds as much again. Where it was run on the same dies it lands on the
+search's code or one step beside it: seed 14 took code 32 at tt and 34 at
+ff_cold against the search's 32 and 33, and seed 1 took -1 with the same
+residual as the search (``make cal-loop`` at tt). A die that receives with
+the search's code also receives one step away, since a step moves the
+trip point by about 1.1 mV while the eye of seed 14 at ff_cold is 48.6 mV at
+op,on, but that is inferred and not run.
+
 .. list-table:: Errors before and after calibration, 20 seeds a corner
    :header-rows: 1
 

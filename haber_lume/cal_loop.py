@@ -107,7 +107,8 @@ def sample_header(header, seed):
         raise HeaderError(f"no {', '.join(missing)} in the header")
     if seeds != 1:
         raise HeaderError(f"{seeds} seed options in the header, not one")
-    if not (rewritten and re.fullmatch(r"\* \w+", rewritten[0])):
+    # a run under --at names its parameters after the corner
+    if not (rewritten and re.fullmatch(r"\* \w+( \w+=\S+)*", rewritten[0])):
         raise HeaderError("the header does not begin with its corner's name")
     rewritten[0] += f" sample {seed}"
     return "\n".join(rewritten) + "\n"

@@ -67,6 +67,9 @@ LOGIC_SOURCES = {
     "ctrl_flow": "routed controller (OpenROAD)",
 }
 
+# The training benches run the controller on the Verilog-A model.
+MODEL_BENCHES = ("training", "training_slow")
+
 # ROW NAMES AND CONDITIONS
 PARAMETERS = {
     "eq_bandwidth": ("Equalized bandwidth over the channel pole", "codes 0 and 7, channel pole at the code's zero"),
@@ -264,6 +267,8 @@ def run_source(path):
 def bench_source(run, bench):
     if bench == "model":
         return "model against the extracted core"
+    if bench in MODEL_BENCHES:
+        return "model, parameters and die from the extracted core"
     if bench in LOGIC_SOURCES:
         return LOGIC_SOURCES[bench]
     folder = run / "spec" / bench
@@ -641,7 +646,7 @@ def mode_diagram(run, bench, folder, raw, request, title, path, label):
     bits, traces = mode_traces(work / raw, list(MODE_LABELS), deck_number(params, request, deck), bit_time)
     keep = bits >= -20
     plot_timing(path, bits[keep], {name: wave[keep] for name, wave in traces.items()}, MODE_LABELS, title, label,
-                "model" if bench == "training" else plot_source(bench_source(run, bench)))
+                plot_source(bench_source(run, bench)))
 
 
 # MAIN

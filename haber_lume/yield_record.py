@@ -215,7 +215,11 @@ def share_beyond(high, low, sigma):
 
 
 def record(folder, corners, samples, steps, reference_sigma_mv, drift_corner=None):
-    lines = ["gm_core extracted from its layout, the other blocks schematic with estimated wire loads.", ""]
+    # The controller on the transistor chain (cal_loop) costs 5 to 10 CPU-minutes a die, so the
+    # calibrated column comes from the DC search, and the record says so.
+    lines = ["gm_core extracted from its layout, the other blocks schematic with estimated wire loads.",
+             "calibrated column: the DC trim search of benches/trim_search.sp (bench ber_cal), not the controller.",
+             ""]
     offsets = offset_samples(folder / "offset", corners, samples)
     nominal = {}
     for corner in corners:

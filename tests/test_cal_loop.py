@@ -76,6 +76,11 @@ def test_ff_cold_sections_take_their_mismatch_names():
     assert sample.startswith("* ff_cold sample 14\n")
 
 
+def test_a_header_under_a_parameter_sweep_keeps_its_parameters():
+    sample = sample_header(NOMINAL_TT.replace("* tt\n", "* tt fchan=1000000.0\n"), 14)
+    assert sample.startswith("* tt fchan=1000000.0 sample 14\n")
+
+
 def test_header_already_a_sample_is_refused():
     with pytest.raises(HeaderError):
         sample_header(SAMPLE_TT, 14)

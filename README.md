@@ -9,6 +9,8 @@ haber-lume is the post-equalizer and data slicer of a visible-light receiver in 
  code[2:0] ──► cap_bank (1.59 pF + k x 1.4 pF a side)                                                      │
  trim_sign, trim[6:0] ──► trim_dac: sign and magnitude, about 0.1 uA a step into op or on ─────────────────┘
  gm_core: 13 gm_unit, eqp,eqn CMFB, constant-gm bias_gen with start-up; it biases every other block
+
+ haber_lume_ctrl (bit clock, dout, cal_req, train_req, code_in) ──► code[2:0], cal, trim_sign, trim[6:0]; busy, done, fail, eye_lsb
 ```
 
 The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) becomes the new bandwidth. Because gm2 is twelve copies of the gm1 unit, the widening is 12 Ca/(Ca + Cp), a ratio of matched parts that the process corner hardly moves. The Gm-C lead's DC gain of 1/12 is partly restored by post_amp.
@@ -52,6 +54,10 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Controller setup and hold slack at 200 MHz, slow and fast logic corners, 5% derate (`ctrl_flow`) | at least 0 ns | | 0.450 ns setup (slow), 0.077 ns hold (fast) |
 | Controller power at 100 MHz, typical, busy and idle (`make flow-power`, vectorless estimate on the routed block) | | 3.3 mW, 0.25 mW | |
 | Controller routing DRC and antenna violations (`ctrl_flow`) | 0 | 0, 0 | |
+| Residual after the controller calibrates the worst die of `make yield` (seed 14) on the transistor chain through d_cosim, seeded noise (`cal_loop`, project row) | at most 2 LSB | 0.03 LSB | 0.43 LSB, ff_hot |
+| Code that training chooses on the model through the 5 MHz channel, worst die's offset (`training`) | | 0 | 1 at ff_cold and ff_hot, the widest eye there |
+| Errors over a PRBS7 period after training, 5 MHz channel at every corner and 1 MHz at tt (`training`, `training_slow`, project rows) | 0 | 0, 0 | 0 |
+| Chosen code's eye short of the widest code's (`training`, `training_slow`, project rows) | at most 2 LSB | 0, 0 | 0 |
 
 The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit 19643c9 the longest bench was the `ber` transient, 428 to 468 s of ngspice analysis time a corner on one thread, the controller's flow (`ctrl_flow`) took 331 s and 8.0 CPU-minutes on two threads, and the whole `.ci/run` took 20.6 minutes and 137.7 CPU-minutes (user plus system) on 8 cores.
 
@@ -70,7 +76,7 @@ make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right
 make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`make ctrl-tb` runs the controller's Icarus testbench alone, and `make flow` places and routes the controller under `build/flow` (`make flow-png` then draws `doc/controller_layout.png`). The controller expects a repeated PRBS7 preamble (x^7 + x^6 + 1) at 100 Mb/s during training. Calibration takes 441 bits and calibration with training 12,698 to 15,913 bits, 159 us at most at 100 Mb/s (`doc/controller.rst`).
+`make ctrl-tb` runs the controller's Icarus testbench alone, and `make flow` places and routes the controller under `build/flow` (`make flow-png` then draws `doc/controller_layout.png`). The controller expects a repeated PRBS7 preamble (x^7 + x^6 + 1) at 100 Mb/s during training. Calibration takes 441 bits and calibration with training 12,698 to 15,913 bits, 159 us at most at 100 Mb/s (`doc/controller.rst`). The closed loops run in CI: `training` trains the Verilog-A model through the controller in d_cosim at every corner through the 5 MHz channel (`training_slow` through the 1 MHz channel at tt), and `cal_loop` lets the controller calibrate the transistor chain, on the worst die of `make yield` with seeded noise, at every corner (`doc/training.rst`, `doc/cal_loop.rst`). `make training-map` records training through every channel from 0.7 to 5 MHz at every corner beside each channel's code map, and `make cal-loop` calibrates more dies.
 
 Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset, before and after the calibration search on the same die, and reads the residual of the tt samples again at -40 and 105 C. Their records are in `doc/crossings.rst` and `doc/yield.rst`. `make code-map` (with `MAP_BITRATE` and `MAP_CORNERS`) and `make long-pattern` run the model's records, kept in `doc/code_map.rst`.
 
@@ -83,17 +89,17 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer`, `cal_mux`, `trim_dac` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `unit` for the drawn core, and `model_parts`, `model_ac`, `model_ber` for the model |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `unit` for the drawn core, `model_parts`, `model_ac`, `model_ber`, `model_decision` for the model, `training` and `cal_loop` (with `cal_loop_noise` and `cal_loop_residual`) for the closed loops, and `ctrl_cosim.inc`, the controller's d_cosim bridges |
 | `model/` | `haber_lume.va`, the Verilog-A model of the chain |
-| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`, `ctrl_tb`) and the datasheet script |
+| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`, `ctrl_tb`, `training`, `cal_loop`), the controller's compile for d_cosim (`cosim`), the records of `make training-map` and `make cal-loop`, and the datasheet script |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
 | `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
-| `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`), which include `signoff/haber_lume.toml` |
+| `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`, `cal_loop.toml`), which include `signoff/haber_lume.toml` |
 | `rtl/` | `haber_lume_ctrl.sv`, the controller |
-| `tb/` | The controller's Icarus testbench `ctrl_tb.sv` and the chain's behavioural stand-in `chain_standin.sv` |
+| `tb/` | The controller's Icarus testbench `ctrl_tb.sv`, the chain's behavioural stand-in `chain_standin.sv`, and `ctrl_cosim.sv`, the controller with a PRBS7 transmitter and both bit clocks for d_cosim |
 | `flow/` | The controller's OpenROAD flow: `config.mk`, `constraint.sdc`, the flow's hook scripts, `ctrl_flow.py` (`make flow`) and `ctrl_png.py` |
 | `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the controller, the crossings, yield and code-map records, and notes on design failures |
+| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the controller, the closed loops (`training.rst`, `cal_loop.rst`), the crossings, yield and code-map records, and notes on design failures |
 
 ## Benches
 
