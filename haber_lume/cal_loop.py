@@ -11,7 +11,7 @@ import numpy as np
 from .cosim import TRIM_PINS, compile_logic, signed_trim
 from .ctrl_tb import BenchError
 from .measure import MeasureError
-from .noise import BAND, integrated_rms, logged
+from .noise import band_rms, integrated_rms, logged
 from .raw import RawError, read_raw
 from .spice import Setup, SpiceError
 from .trim import END_CODE, read_trips, step_mv
@@ -53,7 +53,7 @@ class HeaderError(ValueError):
 
 @dataclass
 class CalNoise:
-    output: float  # rms at op,on over BAND with cal high, volts
+    output: float  # rms at op,on from 1 kHz to 1 GHz with cal high, volts
     freq: np.ndarray
     onoise: np.ndarray  # V/sqrt(Hz) at op,on
     inoise: np.ndarray  # the same referred to the noise source
@@ -212,11 +212,7 @@ def read_cal_noise(folder):
         loads = [plot[name] for name in LOADS]
     except RawError as error:
         raise MeasureError(f"noise output: {error}") from None
-    if not np.allclose((freq[0], freq[-1]), BAND, rtol=1e-6):
-        raise MeasureError(f"noise sweep runs {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {BAND[0]:g} to {BAND[1]:g}")
-    output = integrated_rms(freq, onoise)
-    if not np.isclose(output, spice_total, rtol=0.01):
-        raise MeasureError(f"integrated noise {output:.4g} V disagrees with ngspice's total {spice_total:.4g} V")
+    output = band_rms(freq, onoise, spice_total)
     if min(integrated_rms(freq, load) for load in loads) <= 0:
         raise MeasureError("the post_amp loads xrl1, xrl2 show no thermal noise at op,on")
     return CalNoise(output, freq, onoise, inoise, first_bit)

@@ -85,14 +85,19 @@ def read_noise(folder):
         loads = [plot[name] for name in LOADS]
     except RawError as error:
         raise MeasureError(f"noise output: {error}") from None
+    output = band_rms(freq, spectrum, spice_total)
+    return Noise(output, gain, tuple(integrated_rms(freq, load) for load in loads))
+
+
+def band_rms(freq, spectrum, spice_total):
+    """Rms of an output spectrum over BAND, checked against the sweep's ends and ngspice's own total."""
     if not np.allclose((freq[0], freq[-1]), BAND, rtol=1e-6):
         raise MeasureError(f"noise sweep runs {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {BAND[0]:g} to {BAND[1]:g}")
-
     output = integrated_rms(freq, spectrum)
     # ngspice echoes its total to four digits
     if not np.isclose(output, spice_total, rtol=0.01):
         raise MeasureError(f"integrated noise {output:.4g} V disagrees with ngspice's total {spice_total:.4g} V")
-    return Noise(output, gain, tuple(integrated_rms(freq, load) for load in loads))
+    return output
 
 
 def check_loads(noise):
