@@ -303,10 +303,13 @@ The closed loops at every corner, from the runs behind this datasheet:
      - 0
      - 0
 
-Error-free channel range at 100 Mb/s: some code receives PRBS7 without
-error at every corner for channel poles of 1 MHz and above, and training
-finds it (``make training-map``, *Training through the controller on the
-model*). At 50 Mb/s the model also receives the 0.7 and 0.5 MHz channels at
+Error-free channel range at 100 Mb/s: on the model, some code receives
+PRBS7 without error at every corner for channel poles of 1 MHz and above.
+Training ends with a code that receives without error in 29 of the 30 runs
+from 1 to 5 MHz over the five corners. Through 1 MHz at ss_cold, where only
+one code has a 2-step eye, it raises fail, and in four slow-channel runs at
+the fast corners it keeps a code 2.3 to 4.0 steps short of the widest eye
+(``make training-map``, *Training through the controller on the model*). At 50 Mb/s the model also receives the 0.7 and 0.5 MHz channels at
 tt and ff_cold (*Code selection*). Q and the error rate that it extrapolates
 to are given at every corner under *Noise and error rate*.
 

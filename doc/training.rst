@@ -144,4 +144,71 @@ poles 0.7, 1, 1.4, 2, 2.8, 4 and 5 MHz and writes ``build/training_map/record.tx
 one line a run beside that channel's code-map row. It counts a miss where a
 code receives but training ends in fail, with a code that loses bits, with
 errors after training or with an eye more than two steps short, and where no
-code receives but fail stays low. TRAINING_MAP_RESULT
+code receives but fail stays low. The record below comes from ``make
+training-map CORES=7`` on the tree of commit f03d0a2 (35 runs, model
+parameters from the extracted gm_core and the other blocks' schematics).
+Eyes are the controller's own ``eye_lsb``, and the shortfall is measured on
+the code-map row.
+
+::
+
+    corner   pole MHz  code_in  open codes   widest  chosen  fail  eye (steps)  shortfall  errors  bits
+    ff_cold       0.7        7  none             3       7     1            0      13.53      14  3003
+    ff_cold         1        6  2,3,4            3       2     0            2       2.50       0  6715
+    ff_cold       1.4        4  1,2,3,4          3       2     0           13       3.98       0  8711
+    ff_cold         2        2  1,2,3,4,5        3       2     0           34       1.50       0  9780
+    ff_cold       2.8        1  0,1,2,3,4,5,6,7      2       2     0           50       0.00       0 12701
+    ff_cold         4        1  0,1,2,3,4,5      1       1     0           68       0.00       0 11503
+    ff_cold         5        0  0,1,2,3,4,5      1       1     0           76       0.00       0 11104
+    ff_hot        0.7        7  none             3       7     1            0      12.92      16  3130
+    ff_hot          1        5  2,3              3       2     0            3       1.60       0  5519
+    ff_hot        1.4        4  1,2,3,4          3       2     0           13       2.47       0  8716
+    ff_hot          2        2  1,2,3,4,5        2       2     0           34       0.00       0  9775
+    ff_hot        2.8        1  0,1,2,3,4,5,6      2       1     0           46       2.26       0 12567
+    ff_hot          4        1  0,1,2,3,4,5      1       1     0           65       0.00       0 10838
+    ff_hot          5        0  0,1,2,3,4,5      1       1     0           71       0.00       0  9907
+    ss_cold       0.7        5  none             1       5     1            0      15.43      20  3002
+    ss_cold         1        3  1                1       3     1            0      13.04       8  3001
+    ss_cold       1.4        2  0,1,2            1       1     0            7       0.00       0  5528
+    ss_cold         2        1  0,1,2            1       1     0           22       0.00       0  7513
+    ss_cold       2.8        1  0,1,2,3          1       1     0           35       0.00       0  8715
+    ss_cold         4        0  0,1,2            0       0     0           54       0.00       0  7118
+    ss_cold         5        0  0,1,2,3          0       0     0           62       0.00       0  7379
+    ss_hot        0.7        5  none             1       5     1            0      17.51      19  3002
+    ss_hot          1        3  1                1       1     0            2       0.00       0  4064
+    ss_hot        1.4        2  0,1,2            1       1     0           10       0.00       0  5528
+    ss_hot          2        1  0,1,2            1       1     0           28       0.00       0  7114
+    ss_hot        2.8        1  0,1,2,3          1       1     0           41       0.00       0  8444
+    ss_hot          4        0  0,1,2,3          0       0     0           59       0.00       0  7379
+    ss_hot          5        0  0,1,2,3          0       0     0           70       0.00       0  7246
+    tt            0.7        7  none             2       7     1            0      21.21      20  3130
+    tt              1        4  1,2              2       2     0            2       0.00       0  4193
+    tt            1.4        3  1,2,3            2       2     0           13       0.00       0  7253
+    tt              2        2  0,1,2,3,4        2       2     0           30       0.00       0 10046
+    tt            2.8        1  0,1,2,3,4,5      1       1     0           48       0.00       0 11104
+    tt              4        0  0,1,2,3,4        1       1     0           58       0.00       0  8311
+    tt              5        0  0,1,2,3,4        0       0     0           71       0.00       0  8842
+    miss: ff_cold 1 MHz: eye 2.50 steps short of the widest code's
+    miss: ff_cold 1.4 MHz: eye 3.98 steps short of the widest code's
+    miss: ff_hot 1.4 MHz: eye 2.47 steps short of the widest code's
+    miss: ff_hot 2.8 MHz: eye 2.26 steps short of the widest code's
+    miss: ss_cold 1 MHz: fail rose although codes [1] receive; 8 errors after training; eye 13.04 steps short of the widest code's
+
+- Through 0.7 MHz no code receives at any corner, and training raises fail
+  at every corner. The fallback code_in then loses 14 to 20 bits, as the code
+  map says it must.
+- The other 25 runs keep a code within two steps of the widest and receive
+  without error.
+- Five runs are misses, and ``signoff/pending`` lists them. Through 1 and
+  1.4 MHz at ff_cold and ff_hot and 2.8 MHz at ff_hot the controller keeps a
+  lower code whose code-map eye is 2.3 to 4.0 steps short of the widest, and
+  it receives without error. The controller measures each eye at dout at its
+  own clock edge, where the slow channels' eyes are narrow in time and the
+  slicer shrinks a small eye further, while the code map measures op,on at
+  its own centre. At ff_cold through 1.4 MHz the widest code 3 has 19.1 steps
+  at op,on, and the controller's tie to code 2 (13 steps at dout) means that
+  it read code 3 below 15. We have not yet run the controller's eye of each
+  code to confirm this.
+- Through 1 MHz at ss_cold only code 1 receives, with a 2.0-step eye
+  (2.0 mV at op,on). The controller finds no error-free trim there and raises
+  fail, and the fallback code 3 loses 8 bits.
