@@ -520,7 +520,7 @@ output folder of a signoff run::
     make datasheet                                   # RUN=build/signoff/haber_lume
     make datasheet RUN=path/to/run LABEL="name of the run"
 
-The figures in this document come from the CI signoff run on commit 88033b9
+The figures in this document come from the CI signoff run on commit 7e2718d
 on a clean clone. The script fails on a missing run folder, raw file or
 figure, and on any log line that it cannot read, rather than leave a plot or a
 row out.

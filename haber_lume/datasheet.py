@@ -612,9 +612,6 @@ def mode_traces(raw, names, first_bit, bit_time):
     if not raw.is_file():
         raise DatasheetError(f"{raw} is missing")
     plot = read_raw(raw)[0]
-    missing = [name for name in names if name not in plot]
-    if missing:
-        raise DatasheetError(f"{raw} holds no {', '.join(missing)}")
     return (np.real(plot.scale) - first_bit) / bit_time, {name: np.real(plot[name]) for name in names}
 
 

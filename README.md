@@ -17,7 +17,7 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9), except the rows of the controller, which come from `make ctrl-tb`, `make flow` and `make flow-power` on the RTL as committed with them. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
+Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9), except the rows of the controller, which come from `make ctrl-tb`, `make flow` and `make flow-power` on the RTL as committed with them, and the last four rows (`cal_loop`, `training`, `training_slow`), which come from the `.ci/run` on commit 7e2718d. The datasheet's table and plots come from that later run. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
@@ -59,7 +59,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | Errors over a PRBS7 period after training, 5 MHz channel at every corner and 1 MHz at tt (`training`, `training_slow`, project rows) | 0 | 0, 0 | 0 |
 | Chosen code's eye short of the widest code's (`training`, `training_slow`, project rows) | at most 2 LSB | 0, 0 | 0 |
 
-The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit 19643c9 the longest bench was the `ber` transient, 428 to 468 s of ngspice analysis time a corner on one thread, the controller's flow (`ctrl_flow`) took 331 s and 8.0 CPU-minutes on two threads, and the whole `.ci/run` took 20.6 minutes and 137.7 CPU-minutes (user plus system) on 8 cores.
+The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit 7e2718d the whole `.ci/run` took 38.4 minutes and 234.7 CPU-minutes (user plus system) on 8 cores, against 20.6 minutes and 137.7 CPU-minutes on commit 19643c9 before the closed loops. Its run folders give the benches' wall times a corner on one thread: `ber` 11.1 to 12.4 minutes (8 to 9 in the earlier run, because `cal_loop` ran beside it), `cal_loop` 5.2 to 8.5 minutes, `training` 2.0 to 2.9 minutes and `training_slow` 2.2, `model` 1.2 to 2.2, and the controller's flow 6.3 minutes on two threads. `signoff/pending` lists the overrun of the 180 CPU-minutes budgeted for CI with the closed loops.
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
