@@ -85,8 +85,10 @@ equals the square of the ``.noise`` run's own rms at op,on over the same
 band (default solver, never KLU; the post_amp loads are checked for thermal
 noise). As a check, the bench prints op,on's rms in the transient over bits
 20 to 60 after cal rises, inside the controller's settling wait, with its
-straight-line trend removed (``window_noise_mv``). It lies within 4% of
-``noise_mv`` at every corner. The window leaves out the band below a few
+straight-line trend removed (``window_noise_mv``). It lay within 4% of
+``noise_mv`` at every corner with the transient at reltol 1e-4, and 9 to 14%
+below it at reltol 1e-3, as CI now runs it (CI run on commit 7e2718d), so the
+looser tolerance damps part of the source's band. The window leaves out the band below a few
 MHz, and 40 bits of noise carry a few percent of sampling error.
 
 The source is a B-source ``pwl``. A voltage source's PWL makes every point a
@@ -221,7 +223,8 @@ Three changes were tried, each on the seed-14 die:
      - tt 389 s against 882 s (``/tmp`` rerun of the tt run folder, then
        the five corners below)
      - Same code 32 at the same bit, op,on's first point within 1e-6 mV;
-       taken
+       taken, although the transient's op,on noise then reads 9 to 14% below
+       the ``.noise`` run's
    * - Noise points 1 ns apart with reltol 1e-3
      - tt 337 s, ff_cold 429 s against 427 and 550 s
      - The transient's op,on noise fell to 1.25 and 1.08 mV against the
