@@ -367,7 +367,7 @@ The cause is the bank's switches. Each switched 1.4 pF unit reaches eqp
 through its NMOS switch, and the model had no resistance there: Ca was
 Im(Y)/w of the bank alone, which keeps the capacitance and drops the series
 resistance. At code 7 the seven switches in parallel sit in series with
-9.8 pF inside the lead's dominant time constant, as the follower's Rout does,
+9.8 pF inside the Gm-C lead's dominant time constant, as the follower's Rout does,
 and lower the pole. At code 0 no switch is in the path, which is why code 0
 agreed. The numbers that show it:
 
