@@ -32,7 +32,8 @@ Pins
    * - cal_req, train_req
      - in
      - A rising edge starts calibration, or calibration then training;
-       ignored while busy and while held through a reset
+       ignored while busy and while held through a reset. Taken from the
+       third rising clock edge after rst_n rises (see Reset)
    * - code_in[2:0]
      - in
      - The code after reset, during a first calibration and after a failed
@@ -194,6 +195,17 @@ calibration to full scale, which fails on its own. A reset during training
 returns every output to its reset value at once, and the next request starts
 a clean run. A request while busy is ignored.
 
+Reset
+-----
+
+rst_n clears every register at once and is released through two flops on
+clk, so the logic leaves reset on the second rising edge after rst_n rises.
+The request flops sample cal_req and train_req from the third edge on. A
+request is therefore taken when its pin is low at the third rising edge after
+rst_n rises and goes high after it. A pin that is already high at that edge is
+taken as a request held through reset and ignored until it falls and rises
+again, so a request must not be issued in the first two clocks after reset.
+
 Testbench
 ---------
 
@@ -280,6 +292,12 @@ that leaves the window around the calibrated trim. The outcome below is from
    * - request_while_busy
      - cal_req and train_req pulsed after 5,000 bits: no second calibration
      - pass, code 1
+   * - request_third_clock
+     - cal_req rises just after the third clock edge after rst_n rises
+     - pass, busy within 8 clocks
+   * - request_second_clock
+     - cal_req rises just after the second edge, one clock too early
+     - pass, ignored as held through reset
    * - clock_stopped_idle
      - No edge of the gated clock in 1,000 idle bits after the last case
      - pass

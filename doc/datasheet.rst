@@ -207,7 +207,9 @@ testbench and its flow are described in ``doc/controller.rst``.
      - From the chain's dout
    * - cal_req, train_req
      - input
-     - A rising edge starts calibration, or calibration then training
+     - A rising edge starts calibration, or calibration then training. The
+       pin must be low at the third rising clk edge after rst_n rises and
+       rise after it; an earlier edge is ignored
    * - code_in[2:0]
      - input
      - The code used until a training succeeds

@@ -124,6 +124,22 @@ module ctrl_tb;
         watch_window = 1'b0;
     endtask
 
+    // A request edge that many rising clock edges after rst_n rises; busy must rise within 8 clocks.
+    task automatic request_after_reset(input int edges, output logic taken);
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #2 rst_n = 1'b1;
+        repeat (edges) @(posedge clk);
+        #2 cal_req = 1'b1;
+        @(posedge clk);
+        #2 cal_req = 1'b0;
+        taken = 1'b0;
+        repeat (8) begin
+            @(negedge clk);
+            taken |= busy;
+        end
+    endtask
+
     // CHECKS
     task automatic check_trained(input string name, input int expected_code, input logic expect_clamp,
                                  input real tolerance = 2.0, input string listed = "");
@@ -260,6 +276,16 @@ module ctrl_tb;
                 train_req = 1'b0;
             end
         join
+
+        // requests are taken from the third clock edge after rst_n rises
+        stand_in(28, -5.6);
+        request_after_reset(3, finished);
+        record("request_third_clock", finished, $sformatf("busy %0d within 8 clocks", finished));
+        for (int n = 0; n < TIME_OUT && !(done && !busy); n++) @(negedge clk);
+
+        request_after_reset(2, finished);
+        record("request_second_clock", !finished,
+               $sformatf("busy %0d within 8 clocks, where the edge is taken as held through reset", finished));
 
         // the logic's clock stops once the report is out
         gated_edges = 0;
