@@ -20,11 +20,17 @@ $(BIN)/pytest: requirements.txt
 	touch $@
 
 # README test command: unit tests, every signoff configuration, then the open items
+# The configurations run at once, each into its own log, because gm_core's few
+# jobs would otherwise hold up the start of the chain's long ones.
 test: setup layout model
 	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	  PATH=$(CURDIR)/$(BIN):$$PATH signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  PATH=$(CURDIR)/$(BIN):$$PATH signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

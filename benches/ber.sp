@@ -9,7 +9,7 @@ haber-lume bit-error run, PRBS7 through the 5 MHz channel
 .param rsource=50 rchannel=950
 .param cchannel={1/(6.283185307*(rsource+rchannel)*fchan)}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
-.param tstop={tdelay+2*127*tbit+16*tbit}
+.param tstop={tdelay+2*127*tbit+16*tbit} tmax=200p
 
 .include circuits/haber_lume.spice
 
@@ -42,7 +42,10 @@ Xdut inp inn code0 code1 code2 cal trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 Xload sink dout vlogic 0 sg13g2_buf_1
 Cwire dout 0 20f
 
-.tran 50p {tstop} 0 50p
+* The step and reltol come from a comparison at every corner against 50 ps and
+* 1e-4 (Simulation cost). 200 ps still gives ten points a cycle at 500 MHz.
+.option reltol=1e-3
+.tran {tmax} {tstop} 0 {tmax} ; 200 ps, ten points a cycle to 500 MHz
 
 .control
 save dout vdd#branch xdut.op xdut.on

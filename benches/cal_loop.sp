@@ -4,7 +4,7 @@ haber-lume calibration through the controller, whole chain in a transient
 * run folder. Run by hand, it takes the plain top and needs ctrl_cosim beside it.
 
 .param code=0 bitrate=100e6 tbit={1/bitrate}
-.param tedge=100p tstep=0.5n
+.param tedge=100p tstep=0.5n tmax=0.25n
 .param first_bit=-0.05
 .param treset={4*tbit} tinput={6*tbit} tcal={10*tbit}
 .param cal_bits=441 margin_bits=10
@@ -52,14 +52,13 @@ Cwire dout 0 20f
 
 .include benches/ctrl_cosim.inc
 
-* The noise source is a B-source without breakpoints, so the step limit is the
-* spacing of its points.
+* The noise source is a B-source without breakpoints, so the step limit sets where
+* the integrator meets its corners. The driver sets tmax to half the spacing.
 * The transient runs at ngspice's default reltol of 1e-3 instead of the project's
-* 1e-4. At tt the controller then ends on the same code at the same bit, with op,on's
-* first point within 1e-6 mV, in 389 s of analysis against 882 s. The residual is read
-* at 1e-4 in its own DC run.
+* 1e-4. The step and reltol come from a comparison at every corner (Simulation
+* cost). The residual is read at 1e-4 in its own DC run.
 .option reltol=1e-3
-.tran {tstep} {tstop} 0 {tstep}
+.tran {tstep} {tstop} 0 {tmax} ; half the noise spacing, so op,on keeps its noise
 
 .control
 save vdd cal_req cal done fail busy trim_sign trim0 trim1 trim2 trim3 trim4 trim5 trim6 xdut.op xdut.on dout code0 code1 code2

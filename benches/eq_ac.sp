@@ -42,7 +42,7 @@ Xload sink dout vlogic 0 sg13g2_buf_1
 Cwire dout 0 20f
 
 .control
-op
+* Each ac solves its own operating point, so no op comes first.
 ac dec 40 1e3 2e9
 let sig = v(sp) - v(sn)
 let lead_in = v(xdut.ap) - v(xdut.an)

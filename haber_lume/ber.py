@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 
 import numpy as np
@@ -93,7 +94,10 @@ def main(argv=None):
         # op,on at the operating point, first bit at the input; offset.sp prints the same
         # figure, so a mismatch sample can be matched between the two benches
         print(f"op_first_bit_mv = {plot['slicer_in'][0] * 1e3:.4f}")
-    print(f"transient_cpu_s = {float(analysis[0]):.1f}")
+    # ngspice's analysis time is elapsed time; cpu_s is user plus system of every run of this bench
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"transient_s = {float(analysis[0]):.1f}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"power_mw = {current * setup.vdd * 1e3:.4f}")
     print(f"noise_mv = {noise.output * 1e3:.4f}")
     print(f"chain_gain = {noise.chain_gain:.4f}")

@@ -30,6 +30,10 @@ START_BITS = 10  # cal_req rises this many bits into the run
 CAL_BITS = 441  # doc/controller.rst
 MARGIN_BITS = 10
 NOISE_STEP = 0.5e-9
+# Two time steps a noise point at most. With the step at the spacing itself the
+# integrator's points fell between the source's corners, and op,on read 9 to 14%
+# of its noise low at reltol 1e-3.
+STEPS_PER_POINT = 2
 NOISE_SEED = 1
 # bits after cal rises, inside the controller's 64-bit wait at trim 0, where op,on
 # carries the source's noise alone
@@ -300,9 +304,10 @@ def same_die(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Calibration of the whole chain by the controller through d_cosim")
     parser.add_argument("--noise-step", type=float, default=NOISE_STEP,
-                        help="spacing of the noise source's points in seconds, also the largest time step")
+                        help="spacing of the noise source's points in seconds; the largest time step is half of it")
     args = parser.parse_args(argv)
     noise_step = args.noise_step
+    max_step = noise_step / STEPS_PER_POINT
     bit_time = 1 / BIT_RATE
     start = START_BITS * bit_time
     stop = start + (CAL_BITS + MARGIN_BITS) * bit_time
@@ -333,7 +338,7 @@ def main(argv=None):
         times, values = noise_samples(sigma, noise_step, start, stop)
         noisy = tops / "haber_lume_noisy.spice"
         noisy.write_text(noisy_top(top_text, pwl_source(times, values)))
-        params = {"code": CODE, "bitrate": BIT_RATE, "tstep": noise_step, "tcal": start, "tstop": stop}
+        params = {"code": CODE, "bitrate": BIT_RATE, "tstep": noise_step, "tmax": max_step, "tcal": start, "tstop": stop}
         loop = read_loop(setup.run("transient", TRANSIENT, params, includes={TOP: noisy}), setup.vdd, bit_time)
         if abs(loop.trim_code) >= END_CODE:
             raise MeasureError(f"the calibration ended at full scale ({loop.trim_code})")
@@ -370,6 +375,7 @@ def main(argv=None):
     print(f"The noise source's samples, {noise_step * 1e9:g} ns apart, are sized so that it makes "
           f"noise_mv at op,on, the rms of the bench's own .noise run with cal high.")
     print(f"window_noise_mv = {loop.window_noise_mv:.4f}")
+    print(f"window_noise_ratio = {loop.window_noise_mv / (noise.output * 1e3):.4f}")
     print(f"cal_bits = {loop.bits(bit_time):.2f}")
     print(f"trim_code = {loop.trim_code}")
     print(f"residual_mv = {residual:.4f}")
