@@ -17,21 +17,39 @@ Vdrift drift 0 {drift}
 
 .control
 * UNTRIMMED OFFSET
-dc Vdiff -0.1 0.1 0.0002
+* A 5 mV pass finds the crossing, then the 0.2 mV grid of a -0.1 to 0.1 V
+* sweep is run over that interval and two points either side, so the trip
+* point is interpolated between the same two grid points as on the whole grid.
+dc Vdiff -0.1 0.1 0.005
 let trip_level = v(dout) - v(vdd)/2
 let out_diff = v(xdut.op) - v(xdut.on)
-let vtrip = 1
-meas dc vtrip when trip_level=0 cross=1
-if abs(vtrip) lt 0.1
-  let offset_mv = 1000 * vtrip
-  echo "offset_mv = $&offset_mv"
-end
 * op,on with the ber bench's first bit at the input, as offset.sp prints it
 meas dc op_first_bit find out_diff at=-0.05
 let op_first_bit_mv = 1000 * op_first_bit
 echo "op_first_bit_mv = $&op_first_bit_mv"
 let supply = v(vdd)[0]
 set level = $&supply
+let vtrip = 1
+meas dc vtrip when trip_level=0 cross=1
+if abs(vtrip) lt 0.1
+  let interval = floor((vtrip + 0.1) / 0.005)
+  let first_point = 25 * interval - 2
+  let last_point = 25 * interval + 27
+  if first_point lt 0
+    let first_point = 0
+  end
+  if last_point gt 1000
+    let last_point = 1000
+  end
+  let low = -0.1 + 0.0002 * first_point
+  let high = -0.1 + 0.0002 * last_point
+  dc Vdiff $&low $&high 0.0002
+  let trip_level = v(dout) - v(vdd)/2
+  let vtrip = 1
+  meas dc vtrip when trip_level=0 cross=1
+  let offset_mv = 1000 * vtrip
+  echo "offset_mv = $&offset_mv"
+end
 
 * SIGN FROM TRIM ZERO
 * A high dout with the input shorted means a negative trip point, which the
@@ -64,10 +82,17 @@ let trim_code = $sign * $magnitude
 echo "trim_code = $&trim_code"
 
 * RESIDUAL
-* Read as the untrimmed offset, on a finer and narrower sweep.
+* Read as the untrimmed offset, on a finer and narrower grid (-8 to 8 mV in
+* 40 uV). A trimmed die's residual is within a step of zero, so +/-2.4 mV of
+* that grid is swept first and the whole grid only when it holds no crossing.
+* The crossing is tested before meas, because a failed meas fails the bench.
 alter Vcal dc = 0
-dc Vdiff -0.008 0.008 0.00004
+dc Vdiff -0.0024 0.0024 0.00004
 let trip_level = v(dout) - v(vdd)/2
+if vecmax(trip_level) le 0 or vecmin(trip_level) ge 0
+  dc Vdiff -0.008 0.008 0.00004
+  let trip_level = v(dout) - v(vdd)/2
+end
 let vtrip = 1
 meas dc vtrip when trip_level=0 cross=1
 if abs(vtrip) lt 0.008

@@ -12,26 +12,44 @@ haber-lume trim steps, whole chain at DC
 
 .control
 * CODES AROUND ZERO
+* Each trip point is found on a 4 mV pass, then the 0.1 mV grid of a -60 to
+* 60 mV sweep is run over that interval and two points either side, so the
+* trip point is interpolated between the same two grid points as on the whole
+* grid. Code 0's pass also holds op,on at -4 and 4 mV for the small-signal gain.
 foreach trim_code -16 0 16
   alterparam trim = $trim_code
   reset
-  dc Vdiff -0.06 0.06 0.0001
+  dc Vdiff -0.06 0.06 0.004
   let trip_level = v(dout) - v(vdd)/2
+  if $trim_code = 0
+    let out_diff = v(xdut.op) - v(xdut.on)
+    meas dc out_low find out_diff at=-0.004
+    meas dc out_high find out_diff at=0.004
+    let gain = (out_high - out_low) / 0.008
+    echo "chain_gain = $&gain"
+  end
   let vtrip = 1
   meas dc vtrip when trip_level=0 cross=1
   if abs(vtrip) lt 0.06
+    let interval = floor((vtrip + 0.06) / 0.004)
+    let first_point = 40 * interval - 2
+    let last_point = 40 * interval + 42
+    if first_point lt 0
+      let first_point = 0
+    end
+    if last_point gt 1200
+      let last_point = 1200
+    end
+    let low = -0.06 + 0.0001 * first_point
+    let high = -0.06 + 0.0001 * last_point
+    dc Vdiff $&low $&high 0.0001
+    let trip_level = v(dout) - v(vdd)/2
+    let vtrip = 1
+    meas dc vtrip when trip_level=0 cross=1
     let trip_mv = 1000 * vtrip
     echo "trip $trim_code $&trip_mv"
   end
 end
-
-* SMALL-SIGNAL GAIN
-alterparam trim = 0
-reset
-dc Vdiff -0.004 0.004 0.001
-let out_diff = v(xdut.op) - v(xdut.on)
-let gain = (out_diff[8] - out_diff[0]) / 0.008
-echo "chain_gain = $&gain"
 
 * END CODES
 * gm1 limits the Gm-C lead's output long before the DAC's full scale, so the trip

@@ -16,11 +16,27 @@ foreach temperature -40 105
     alterparam trim = $trim_code
     reset
     option temp = $temperature
-    dc Vdiff -0.06 0.06 0.0001
+    * A 4 mV pass, then the 0.1 mV grid of a -60 to 60 mV sweep around its crossing
+    dc Vdiff -0.06 0.06 0.004
     let trip_level = v(dout) - v(vdd)/2
     let vtrip = 1
     meas dc vtrip when trip_level=0 cross=1
     if abs(vtrip) lt 0.06
+      let interval = floor((vtrip + 0.06) / 0.004)
+      let first_point = 40 * interval - 2
+      let last_point = 40 * interval + 42
+      if first_point lt 0
+        let first_point = 0
+      end
+      if last_point gt 1200
+        let last_point = 1200
+      end
+      let low = -0.06 + 0.0001 * first_point
+      let high = -0.06 + 0.0001 * last_point
+      dc Vdiff $&low $&high 0.0001
+      let trip_level = v(dout) - v(vdd)/2
+      let vtrip = 1
+      meas dc vtrip when trip_level=0 cross=1
       let trip_mv = 1000 * vtrip
       echo "trip $temperature $trim_code $&trip_mv"
     end

@@ -103,6 +103,6 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 ## Benches
 
-`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. The design and its rows are in `doc/calibrated_mode.rst`. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. Each trip point is found on a coarse pass and then read on the fine grid over the coarse interval that holds the crossing, so it falls between the same two grid points as on a whole fine sweep, and the residual is first swept over +/-2.4 mV of its grid. The design and its rows are in `doc/calibrated_mode.rst`. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
 
 The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
