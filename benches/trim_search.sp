@@ -12,6 +12,12 @@ haber-lume calibration search, whole chain at DC
 .include benches/trim_pins.inc
 .include benches/dc_chain.inc
 
+* OPERATING POINTS
+* Newton from the initial guess does not converge on this chain (it ends in
+* NaN), so every operating point goes straight to gmin stepping and saves the
+* 100 iterations of that attempt.
+.option noopiter
+
 * DRIFT SWITCH
 Vdrift drift 0 {drift}
 

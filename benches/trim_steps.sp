@@ -10,6 +10,12 @@ haber-lume trim steps, whole chain at DC
 .include benches/trim_pins.inc
 .include benches/dc_chain.inc
 
+* OPERATING POINTS
+* Newton from the initial guess does not converge on this chain (it ends in
+* NaN), so every operating point goes straight to gmin stepping and saves the
+* 100 iterations of that attempt.
+.option noopiter
+
 .control
 * CODES AROUND ZERO
 * Each trip point is found on a 4 mV pass, then the 0.1 mV grid of a -60 to

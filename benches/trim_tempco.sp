@@ -10,6 +10,12 @@ haber-lume trim step against temperature, whole chain at DC
 .include benches/trim_pins.inc
 .include benches/dc_chain.inc
 
+* OPERATING POINTS
+* Newton from the initial guess does not converge on this chain (it ends in
+* NaN), so every operating point goes straight to gmin stepping and saves the
+* 100 iterations of that attempt.
+.option noopiter
+
 .control
 foreach temperature -40 105
   foreach trim_code -16 16
