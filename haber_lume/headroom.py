@@ -253,8 +253,12 @@ def classify(devices, logic_nets, rails):
         return device.gate.name in logic_nets or bool(SWITCH_CELLS.intersection(device.cells))
 
     def steered(device):
-        """A mirror of a diode whose drain meets only switches: a current-steering source."""
+        """A mirror of a diode whose drain meets only switches, or one cascode that meets only switches."""
         others = [other for other in by_channel[device.drain.name] if other is not device]
+        if (len(others) == 1 and others[0].source.name == device.drain.name
+                and others[0].gate.aliases & CASCODE_LINES):
+            cascode = others[0]
+            others = [other for other in by_channel[cascode.drain.name] if other is not cascode]
         return ((device.kind, device.gate.name, device.source.name) in diodes
                 and device.drain.name not in rails and bool(others) and all(map(is_switch, others)))
 

@@ -222,10 +222,13 @@ Xref a a c ibias vdd vss trim_reference
 Xis signb trim_sign vdd vss sg13g2_inv_1
 Xp0 opsel0 trim0 trim_sign vdd vss sg13g2_nand2_1
 Xn0 onsel0 trim0 signb vdd vss sg13g2_nand2_1
-XS0 s0 c vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+XS0 d0 c vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+XS1 s1 c vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 XP0 op opsel0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XN0 on onsel0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XD0 vss trim0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XD1 vss trim0 s1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XC0 s0 cas d0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 .ends trim_dac
 
 .subckt trim_reference a ai c ibias vdd vss
@@ -285,6 +288,8 @@ def trimmed(tmp_path_factory):
     ("xdut.xtrim.xref.xm2", "other"),
     ("xdut.xtrim.xref.xm3", "diode"),
     ("xdut.xtrim.xs0", "current_source"),
+    ("xdut.xtrim.xs1", "current_source"),
+    ("xdut.xtrim.xc0", "cascode"),
     ("xdut.xtrim.xp0", "switch"),
     ("xdut.xtrim.xn0", "switch"),
     ("xdut.xtrim.xd0", "switch"),
@@ -295,8 +300,9 @@ def test_trimmed_role(trimmed, path, role):
 
 def test_trim_dac_sources_join_the_amp_set(trimmed):
     members = {item.device.path for item in amp_set(trimmed)}
-    assert {"xdut.xtrim.xref.xm0", "xdut.xtrim.xs0"} <= members
-    assert not members & {"xdut.xtrim.xref.xm1", "xdut.xtrim.xref.xm2", "xdut.xtrim.xref.xm3", "xdut.xtrim.xp0"}
+    assert {"xdut.xtrim.xref.xm0", "xdut.xtrim.xs0", "xdut.xtrim.xs1"} <= members
+    assert not members & {"xdut.xtrim.xref.xm1", "xdut.xtrim.xref.xm2", "xdut.xtrim.xref.xm3", "xdut.xtrim.xp0",
+                          "xdut.xtrim.xc0"}
     assert not any(".xcal." in path for path in members)
 
 
