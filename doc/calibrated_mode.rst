@@ -41,12 +41,22 @@ trim_dac
 --------
 
 trim_dac is a 7-bit sign and magnitude current DAC. Each binary source (1 to
-64 units of about 0.1 uA) steers its current through one of three PMOS
-switches to op, to on or to vss, decoded from trim_sign and its bit by two
-NAND gates, so no bus and no switch in triode hang on op,on. A positive code
-(trim_sign low) sources into on, which lowers op - on and moves the chain's
-trip point up. Sign and magnitude keeps the major carry away from zero, where
-most dies calibrate, and the code saturates at +/-127 without wrapping.
+64 units of about 0.1 uA) feeds a small PMOS cascode, which steers the current
+through one of three PMOS switches to op, to on or to vss, decoded from
+trim_sign and its bit by two NAND gates, so no bus hangs on op,on. A positive
+code (trim_sign low) sources into on, which lowers op - on and moves the
+chain's trip point up. Sign and magnitude keeps the major carry away from
+zero, where most dies calibrate, and the code saturates at +/-127 without
+wrapping.
+
+The cascodes' gate ``cas`` sits one diode and an rppd drop below vdd, sunk by
+sixteen units of the unit current and bypassed to vdd with 1 pF. The sources'
+drains therefore follow vdd and keep 0.24 to 0.29 V of Vsd, and their drain
+junctions and Cgd put no supply current into op,on. The wells and gates of the
+sources follow vdd while the switches' side is held to vss, and that step falls
+on the cascodes, which are 0.15 to 2.4 um wide. Without them the selected bits
+carried about 24 fF from vdd into op or on (note *trim_dac passed the supply
+into op,on at large codes*).
 
 A unit current copied from the constant-gm bias would make the step follow
 I/gm of the post_amp pair, which rises by about a third from 27 to 105 C,
@@ -57,7 +67,10 @@ temperature and the threshold's fall leave the step within a few percent, and
 the rppd tracks the loads over process. The XM1-XM2 loop that forces V_GS has
 its dominant pole at node a (``XCc``) and is opened at its own port in
 ``loops``. It needs no start-up circuit, since the bias copy keeps it away
-from zero current.
+from zero current. The bias copy follows gm_core's bias current, which moves
+with vdd, so the unit current rises by about 10% a volt at low frequency. On a
+nominal die at full scale that dependence offsets part of the chain's own
+conversion of the supply under unbalanced op,on, and it was kept.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +137,12 @@ Benches and rows
      - The block alone into the followers' gates, inputs at 0.85 and
        0.95 V: the resistance of every conducting gate in both modes.
      - ``cal_gate`` (at most 200 ohm)
+   * - ``psrr``
+     - The whole chain at code 0 with trim codes 0 and +/-127: ac from vdd
+       and from the differential input to op - on, 10 kHz to 100 MHz. The
+       rejection is the input's gain over the supply's at each frequency,
+       with ``psrr_high_db`` from 10 to 100 MHz printed beside it.
+     - ``psrr_trim`` (at least 34 dB from 10 kHz to 10 MHz)
 
 The full scale is op,on's shift over the small-signal chain gain, because gm1
 limits the Gm-C lead's output long before the end codes (note *The trip point
@@ -201,6 +220,68 @@ At tt the step changes by 3.87% from 27 C to -40 and 105 C (1.114 and
 1.068 mV against 1.072 mV), against a 10% bar. The residual after the search
 is 0.674 mV sigma over 30 samples, against 1 mV. Over the same 30 samples the
 DAC's smallest step is 0.69 LSB at worst.
+
+The table above predates the cascodes. On the repaired DAC (``signoff sim
+signoff/haber_lume.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` for
+``trim``, ``trim_dac`` and ``psrr`` on commit de83789, gm_core extracted and
+the other blocks schematic) the figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Step at the input (mV), at most 1.5
+     - 1.065
+     - 1.148
+     - 1.236
+     - 0.978
+     - 1.019
+   * - Full scale (mV), at least 110
+     - 132.5
+     - 143.1
+     - 150.1
+     - 121.2
+     - 123.5
+   * - trim_dac load on op or on, codes 0 / +-127 (fF), at most 5
+     - 1.97 / 3.26
+     - 2.06 / 3.45
+     - 2.03 / 3.30
+     - 1.86 / 3.18
+     - 1.95 / 4.25
+   * - trim_dac supply (uA), at most 50
+     - 31.5
+     - 30.0
+     - 31.8
+     - 33.2
+     - 30.3
+   * - trim_dac smallest step (LSB), above 0
+     - 0.98
+     - 0.97
+     - 0.98
+     - 0.98
+     - 0.97
+   * - Supply rejection, 10 kHz to 10 MHz (dB), at least 34
+     - 42.3
+     - 40.0
+     - 36.7
+     - 40.2
+     - 34.1
+   * - Supply rejection, 10 to 100 MHz (dB)
+     - 42.7
+     - 40.8
+     - 38.2
+     - 40.2
+     - 29.0
+
+At tt the step changes by 3.69% from 27 C to -40 and 105 C. Over 30 samples
+at tt the smallest step is 0.82 LSB at worst (``trim_dac --corner tt
+--samples 30``) and the residual after the search is 0.678 mV sigma
+(``trim --corner tt --samples 30``).
 
 Cost to the existing rows
 -------------------------

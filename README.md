@@ -49,6 +49,7 @@ Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/
 | trim_dac's capacitance on op and on at 100 MHz, codes 0 and +/-127 (project row) | at most 5 fF | 2.7 fF | 4.2 fF, ff_hot |
 | trim_dac's supply current (project row) | at most 50 uA | 27.6 uA | 29.0 uA, ff_cold |
 | trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.85 LSB | 0.69 LSB, tt sample 6 |
+| Input-referred rejection of vdd at op,on from 10 kHz to 10 MHz, trim codes 0 and +/-127 (`psrr`, project row) | at least 34 dB | not yet in a CI run | |
 | Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | 1 of 20, 0 of 20 | 2 of 20, 0 of 20 (ff_cold) |
 | Controller testbench, failing cases against the chain's stand-in (`ctrl_tb`; one listed miss apart) | 0 | 0 of 21 | |
 | Controller setup and hold slack at 200 MHz, slow and fast logic corners, 5% derate (`ctrl_flow`) | at least 0 ns | | 0.450 ns setup (slow), 0.077 ns hold (fast) |
@@ -89,7 +90,7 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer`, `cal_mux`, `trim_dac` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `unit` for the drawn core, `model_parts`, `model_ac`, `model_ber`, `model_decision` for the model, `training` and `cal_loop` (with `cal_loop_noise` and `cal_loop_residual`) for the closed loops, and `ctrl_cosim.inc`, the controller's d_cosim bridges |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `psrr` for the chain's supply rejection at trim codes 0 and +/-127, `unit` for the drawn core, `model_parts`, `model_ac`, `model_ber`, `model_decision` for the model, `training` and `cal_loop` (with `cal_loop_noise` and `cal_loop_residual`) for the closed loops, and `ctrl_cosim.inc`, the controller's d_cosim bridges |
 | `model/` | `haber_lume.va`, the Verilog-A model of the chain |
 | `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`, `ctrl_tb`, `training`, `cal_loop`), the controller's compile for d_cosim (`cosim`), the records of `make training-map` and `make cal-loop`, and the datasheet script |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
