@@ -85,15 +85,18 @@ equals the square of the ``.noise`` run's own rms at op,on over the same
 band (default solver, never KLU; the post_amp loads are checked for thermal
 noise). As a check, the bench prints op,on's rms in the transient over bits
 20 to 60 after cal rises, inside the controller's settling wait, with its
-straight-line trend removed (``window_noise_mv``). It lay within 4% of
-``noise_mv`` at every corner with the transient at reltol 1e-4, and 9 to 14%
-below it at reltol 1e-3, as CI now runs it (CI run on commit 7e2718d), so the
-looser tolerance damps part of the source's band. The window leaves out the band below a few
-MHz, and 40 bits of noise carry a few percent of sampling error.
+straight-line trend removed (``window_noise_mv``), and its ratio to
+``noise_mv`` (``window_noise_ratio``), which the row ``cal_loop_noise`` holds
+between 0.95 and 1.05. The window leaves out the band below a few MHz, and 40
+bits of noise carry a few percent of sampling error.
 
 The source is a B-source ``pwl``. A voltage source's PWL makes every point a
 breakpoint, after which ngspice cuts the step tenfold, and that alone tripled
-the run. The largest step is the points' spacing.
+the run. The transient runs at reltol 1e-3 with a largest step of half the
+points' spacing. With the step at the spacing itself, the integrator's points
+fell between the source's corners and the ratio read 0.86 to 0.91 (note *The
+calibration transient lost a tenth of its noise*); at half the spacing it
+reads 0.97 to 1.00 (``doc/simulation_cost.rst``, cal_loop).
 
 Figures
 -------

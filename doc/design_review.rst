@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan and worked failing cases through it by hand. A
 second reading of the plan later added two cases on the benches, and a review
 of the first landed chain added three more (12 to 14). Reviews of the drawn
-core and of the plan for the modes beyond the specification added 15 to 28.
+core and of the plan for the modes beyond the specification added 15 to 28,
+and the review of the closed loops, with its readings of the cost plan and of
+the supply rejection under trim, added 37 to 44. Findings 29 to 36 concern the
+second channel and the input range and join the table with that work.
 The table keeps those that concern the chain, its calibrated mode and the
 controller as they stand. Parts that wait for the loops closed through the
 controller are marked open. The table
@@ -359,3 +362,80 @@ reason.
        point (extracted gm_core), writes ``op_review.csv`` and prints the
        worst margin of each block and role; the mirrors that set a block's
        current are part of ``amp_headroom``. Done.
+   * - 37
+     - The whole-chain transients ran at a fixed 50 ps step: ``ber`` forced
+       55,669 points over 2.7 us and took 56 of CI's simulated
+       CPU-minutes, which leaves no room for a two-channel transient.
+     - serious (budget)
+     - Each transient's step and tolerance come from a recorded comparison at
+       every corner, with the reason beside its ``.tran`` line. ``ber`` runs
+       at a largest step of 200 ps and reltol 1e-3. ``steps`` and
+       ``startup`` keep theirs.
+     - ``doc/simulation_cost.rst`` (ber): the eye moved by at most 0.091 mV
+       at every corner, at 200 Mb/s and in two offset cases, with identical
+       errors, latency and power, at a third of the transient's CPU. CI's
+       time stands on the record's first line.
+   * - 38
+     - A cal_req or train_req edge one clock after rst_n rises is lost, and
+       busy stays low.
+     - minor
+     - The clock from which requests are taken is stated: the pin must be low
+       at the third rising edge after rst_n rises and rise after it
+       (``doc/controller.rst``, Reset, and the datasheet's pins).
+     - ``ctrl_tb`` cases ``request_third_clock`` (taken) and
+       ``request_second_clock`` (ignored as held through reset). Done.
+   * - 39
+     - In ``cal_loop`` the noise points' spacing was also the largest step, and
+       at reltol 1e-3 op,on's noise read 9 to 14% below the ``.noise``
+       figure, while a tolerance on the trim code and residual would pass.
+     - serious
+     - The points stay 0.5 ns apart and the largest step is half of that,
+       which brings op,on's noise within 3% at every corner.
+     - ``cal_loop`` prints ``window_noise_ratio``, held between 0.95 and 1.05
+       by the project row ``cal_loop_noise``; the comparison is in
+       ``doc/simulation_cost.rst`` (cal_loop). At ff_hot the code moved by
+       one step, which ``signoff/pending`` lists.
+   * - 40
+     - At ``ber``'s step Gear damps the 460 MHz package ringing, so a bounce
+       taken at that step reads low.
+     - serious
+     - The bounce is read from a short window at 50 ps or less, compared once
+       with a 20 ps run, and errors are counted at the chain's step.
+     - Open: the two-channel benches are not built yet.
+   * - 41
+     - The CPU budgets did not add up to the wall time at the measured use of
+       the cores.
+     - serious
+     - Wall time on 8 cores binds, 25 minutes now and 30 with the second
+       channel, with the CPU of ``time bash .ci/run`` beside it. The longest
+       own rows start first, and both configurations run at once.
+     - The first line of ``doc/simulation_cost.rst`` and the README's CPU
+       table, from the same CI run.
+   * - 42
+     - A step chosen on today's well-damped chain would read a true 12%
+       overshoot as about 8%.
+     - serious
+     - ``steps`` and ``startup`` keep their steps. The comparison is rerun on
+       the drawn blocks and on the two-channel decks.
+     - ``doc/simulation_cost.rst`` (Kept as they were). Open for the drawn
+       blocks and the second channel.
+   * - 43
+     - The silent neighbour's noise, sized to the input-referred figure, gives
+       op,on about 0.3 mV against 1.9 mV, so its slicer can sit still.
+     - serious
+     - Size it as ``cal_loop`` does, from op,on's own ``.noise`` rms, and
+       check its rms in the silent stretch.
+     - Open: ``xtalk_mode`` is not built yet.
+   * - 44
+     - The trim DAC's output current follows vdd: 2.0 uA/V at 10 kHz and
+       15 uA/V at 100 MHz at ff_hot and -127, so full-scale trim read 32.8 dB
+       of input-referred rejection below 10 MHz and 26.5 dB above.
+     - serious
+     - A small cascode under each source's switches, its gate bound to vdd,
+       so the large sources' drains follow vdd and their junctions and Cgd
+       put no current into op,on (note *trim_dac passed the supply into
+       op,on at large codes*).
+     - ``psrr`` at trim 0 and +/-127 at every corner, row ``psrr_trim`` (at
+       least 34 dB from 10 kHz to 10 MHz): 34.1 dB at worst, ff_hot at -127.
+       The 10 to 100 MHz figure at full scale stays 29.0 dB at ff_hot, which
+       ``signoff/pending`` lists.
