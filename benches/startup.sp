@@ -1,44 +1,8 @@
 haber-lume start-up: bias current, eqp,eqn and op,on common modes and trim_dac reference after a supply ramp
+* The startup driver takes the chain without its start-up at its operating point
+* from startup_reference.sp and passes the four figures in as parameters.
 .param tramp=1u
-
-* SCHEMATIC SUBCIRCUITS OF GM_CORE
-* gm_core itself may be the extracted layout, which has none of these inside.
-.include circuits/gm_unit.spice
-.include circuits/gm_cmfb.spice
-.include circuits/bias_gen.spice
-
-* GM_CORE WITHOUT ITS START-UP, FOR THE REFERENCE
-.subckt core_nostart ap an eqp eqn ib_sf ib_amp ib_slc vdd vss
-Xcore vbg vbn ib_sf ib_amp ib_slc vbp vbnf vcp vcn vref vdd vss bias_core
-Xcmfb eqp eqn vref vcm vbp vdd vss gm_cmfb
-Xgm1 an ap eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2a eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2b eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2c eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2d eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2e eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2f eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2g eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2h eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2i eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2j eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2k eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-Xgm2l eqp eqn eqp eqn vbp vcp vcn vbnf vcm vdd vss gm_unit
-.ends core_nostart
-
-* CHAIN AROUND A CORE
-* The bias current is read as the current into sf_buffer's ibias pin, through
-* a 0 V source between the sense ports. cal and the trim code sit at 0.
-.subckt chain_nostart inp inn sense_in sense_out dout vdd vss
-Xbuffer gp gn ap an sense_out vdd vss sf_buffer
-Xg0 code vss vdd vss sg13g2_buf_1
-Xbank ap an eqp eqn code code code vdd vss cap_bank
-Xcore ap an eqp eqn sense_in ib_amp ib_slc vdd vss core_nostart
-Xamp eqp eqn op on ib_amp vdd vss post_amp
-Xslicer op on dout ib_slc vdd vss slicer
-Xcal inp inn vss gp gn vdd vss cal_mux
-Xtrim op on vss vss vss vss vss vss vss vss ib_amp vdd vss trim_dac
-.ends chain_nostart
+.param iref=0 cmref=0 ocmref=0 trefref=0
 
 * RAMPED CHAIN
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -57,22 +21,16 @@ Cwire dout 0 20f
 Xcal inp inn 0 gp gn vdd 0 cal_mux
 Xtrim op on 0 0 0 0 0 0 0 0 ib_amp vdd 0 trim_dac
 
-* REFERENCE
-* The nodeset steers the operating point away from the zero-current state,
-* which is also a solution of the core without its start-up.
-Vddr vddr 0 {vdd}
-Vinr vinr 0 {vcm_in}
-Rinpr vinr inpr 1k
-Rinnr vinr innr 1k
-Xref inpr innr sfr sfmr doutr vddr 0 chain_nostart
-Vsfr sfr sfmr 0
-Xloadr sinkr doutr vddr 0 sg13g2_buf_1
-Cwirer doutr 0 20f
-.nodeset v(xref.xcore.vbn)=0.4 v(xref.xcore.vbg)={vdd-0.45} v(xref.xcore.vbp)={vdd-0.55} v(xref.xcore.vcp)={vdd-0.85} v(xref.xcore.vcn)=0.53
+* REFERENCE FIGURES
+* Carried as node voltages, because the control section reads no parameter.
+Vref_ib ref_ib 0 {iref}
+Vref_cm ref_cm 0 {cmref}
+Vref_ocm ref_ocm 0 {ocmref}
+Vref_trim ref_trim 0 {trefref}
 
 .control
-echo "netlist: ramped chain with the listed gm_core (extracted once drawn), reference core rebuilt from its schematic subcircuits"
-save vdd eqp eqn op on xref.eqp xref.eqn xref.op xref.on vsf#branch vsfr#branch xtrim.xref.b xref.xtrim.xref.b
+echo "netlist: ramped chain with the listed gm_core (extracted once drawn)"
+save vdd eqp eqn op on vsf#branch xtrim.xref.b ref_ib ref_cm ref_ocm ref_trim
 
 * SLOW AND FAST RAMPS
 foreach ramp 1u 100u
@@ -85,11 +43,9 @@ foreach ramp 1u 100u
   end
   let vfinal = vdd[length(vdd)-1]
   let ib = i(vsf)
-  let ibr = i(vsfr)
-  let iref = ibr[0]
+  let iref = v(ref_ib)[0]
   let cm = (v(eqp) + v(eqn))/2
-  let cmr = (v(xref.eqp) + v(xref.eqn))/2
-  let cmref = cmr[0]
+  let cmref = v(ref_cm)[0]
   let ierr = abs(ib - iref)/abs(iref)
   let cerr = abs(cm - cmref)
   let v90 = 0.9*vfinal
@@ -134,8 +90,7 @@ foreach ramp 1u 100u
 
   * op,on common mode, 20 mV band
   let ocm = (v(op) + v(on))/2
-  let ocmr = (v(xref.op) + v(xref.on))/2
-  let ocmref = ocmr[0]
+  let ocmref = v(ref_ocm)[0]
   let oerr = abs(ocm - ocmref)
   let tocm = -1
   meas tran tocm when oerr=0.02 cross=last
@@ -155,8 +110,7 @@ foreach ramp 1u 100u
   * trim_dac reference current, 2% band
   * XR carries the whole reference current, so v(b) stands for it.
   let tref = v(xtrim.xref.b)
-  let trefr = v(xref.xtrim.xref.b)
-  let trefref = trefr[0]
+  let trefref = v(ref_trim)[0]
   let terr = abs(tref - trefref)/abs(trefref)
   let ttrim = -1
   meas tran ttrim when terr=0.02 cross=last
