@@ -74,10 +74,10 @@ Two commands do all set-up on a fresh machine of the project's kind (they make a
 
 ```
 make chain      # main job: the whole chain at tt, PRBS7 at 100 Mb/s, bits right, power and eye
-make test       # tests: pytest, then signoff run on every configuration, then signoff/pending
+make test       # tests: pytest, then signoff run on every configuration at once, then signoff/pending
 ```
 
-`make ctrl-tb` runs the controller's Icarus testbench alone, and `make flow` places and routes the controller under `build/flow` (`make flow-png` then draws `doc/controller_layout.png`). The controller expects a repeated PRBS7 preamble (x^7 + x^6 + 1) at 100 Mb/s during training. Calibration takes 441 bits and calibration with training 12,698 to 15,913 bits, 159 us at most at 100 Mb/s (`doc/controller.rst`). The closed loops run in CI: `training` trains the Verilog-A model through the controller in d_cosim at every corner through the 5 MHz channel (`training_slow` through the 1 MHz channel at tt), and `cal_loop` lets the controller calibrate the transistor chain, on the worst die of `make yield` with seeded noise, at every corner (`doc/training.rst`, `doc/cal_loop.rst`). `make training-map` records training through every channel from 0.7 to 5 MHz at every corner beside each channel's code map, and `make cal-loop` calibrates more dies.
+`make ctrl-tb` runs the controller's Icarus testbench alone, and `make flow` places and routes the controller under `build/flow` (`make flow-png` then draws `doc/controller_layout.png`). The controller expects a repeated PRBS7 preamble (x^7 + x^6 + 1) at 100 Mb/s during training. It takes cal_req and train_req from the third rising clock edge after rst_n rises. Calibration takes 441 bits and calibration with training 12,698 to 15,913 bits, 159 us at most at 100 Mb/s (`doc/controller.rst`). The closed loops run in CI: `training` trains the Verilog-A model through the controller in d_cosim at every corner through the 5 MHz channel (`training_slow` through the 1 MHz channel at tt), and `cal_loop` lets the controller calibrate the transistor chain, on the worst die of `make yield` with seeded noise, at every corner (`doc/training.rst`, `doc/cal_loop.rst`). `make training-map` records training through every channel from 0.7 to 5 MHz at every corner beside each channel's code map, and `make cal-loop` calibrates more dies.
 
 Two longer sweeps run outside CI and keep their output under `build/`: `make crossings` runs each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.14 V, passives against transistors), and `make yield` counts bit errors under fixed-seed mismatch at tt and ff_cold beside each sample's offset, before and after the calibration search on the same die, and reads the residual of the tt samples again at -40 and 105 C. Their records are in `doc/crossings.rst` and `doc/yield.rst`. `make code-map` (with `MAP_BITRATE` and `MAP_CORNERS`) and `make long-pattern` run the model's records, kept in `doc/code_map.rst`.
 
@@ -90,9 +90,9 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file: `sf_buffer`, `cap_bank`, `gm_unit`, `bias_gen`, `gm_core`, `post_amp`, `slicer`, `cal_mux`, `trim_dac` and the top `haber_lume` |
-| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup`, `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `psrr` for the chain's supply rejection at trim codes 0 and +/-127, `unit` for the drawn core, `model_parts`, `model_ac`, `model_ber`, `model_decision` for the model, `training` and `cal_loop` (with `cal_loop_noise` and `cal_loop_residual`) for the closed loops, and `ctrl_cosim.inc`, the controller's d_cosim bridges |
+| `benches/` | ngspice decks: `eq_ac`, `ber`, `ber_noise`, `slicer`, `offset`, `headroom`, `loops`, `startup` (with `startup_reference`), `steps`, `amp_gain`, `trim_search`, `trim_steps`, `trim_tempco` for the calibrated mode, `cal_mux` and `trim_dac` for those blocks alone, `psrr` for the chain's supply rejection at trim codes 0 and +/-127, `unit` for the drawn core, `model_parts`, `model_ac`, `model_ber`, `model_decision` for the model, `training` and `cal_loop` (with `cal_loop_noise` and `cal_loop_residual`) for the closed loops, and `ctrl_cosim.inc`, the controller's d_cosim bridges |
 | `model/` | `haber_lume.va`, the Verilog-A model of the chain |
-| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `model`, `code_map`, `trim`, `ctrl_tb`, `training`, `cal_loop`), the controller's compile for d_cosim (`cosim`), the records of `make training-map` and `make cal-loop`, and the datasheet script |
+| `haber_lume/` | Measurement code (raw reader, lead fit, bandwidth, peaking, PRBS error count), the drivers of the command benches (`eq_ac`, `ber` with its noise run and its calibrated form, `headroom`, `steps`, `startup`, `model`, `code_map`, `trim`, `ctrl_tb`, `training`, `cal_loop`), the controller's compile for d_cosim (`cosim`), the records of `make training-map` and `make cal-loop`, the datasheet script, and `run_cost`, which gives each bench's thread time from a signoff run folder |
 | `signoff/` | `haber_lume.toml`, the copied locked limits and `pending` |
 | `layout/` | `gm_core.py`, the KLayout script that draws gm_core from the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
 | `sweeps/` | Configurations of the sweeps outside CI (`crossings.toml`, `yield.toml`, `cal_loop.toml`), which include `signoff/haber_lume.toml` |
@@ -100,10 +100,10 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 | `tb/` | The controller's Icarus testbench `ctrl_tb.sv`, the chain's behavioural stand-in `chain_standin.sv`, and `ctrl_cosim.sv`, the controller with a PRBS7 transmitter and both bit clocks for d_cosim |
 | `flow/` | The controller's OpenROAD flow: `config.mk`, `constraint.sdc`, the flow's hook scripts, `ctrl_flow.py` (`make flow`) and `ctrl_png.py` |
 | `tests/` | pytest cases, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the controller, the closed loops (`training.rst`, `cal_loop.rst`), the crossings, yield and code-map records, and notes on design failures |
+| `doc/` | Datasheet, design review table, the Cp and offset trade, the drawn gm_core, the model, the controller, the closed loops (`training.rst`, `cal_loop.rst`), the simulation cost of CI (`simulation_cost.rst`), the crossings, yield and code-map records, and notes on design failures |
 
 ## Benches
 
-`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. Each trip point is found on a coarse pass and then read on the fine grid over the coarse interval that holds the crossing, so it falls between the same two grid points as on a whole fine sweep, and the residual is first swept over +/-2.4 mV of its grid. The design and its rows are in `doc/calibrated_mode.rst`. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. Each trip point is found on a coarse pass and then read on the fine grid over the coarse interval that holds the crossing, so it falls between the same two grid points as on a whole fine sweep, and the residual is first swept over +/-2.4 mV of its grid. The design and its rows are in `doc/calibrated_mode.rst`. `startup` solves the chain without its start-up circuit once at its operating point (`startup_reference.sp`) and passes its bias current and common modes to the ramp deck as parameters, so the reference is not carried through both ramps. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
 
 The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
