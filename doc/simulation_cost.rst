@@ -394,6 +394,22 @@ work.
   saved points did (26 to 42 against 28 to 36 CPU-seconds a corner).
 - ``headroom`` and ``trim`` have no transient.
 
+startup
+-------
+
+``startup`` compares the ramped chain with a copy of the chain whose core has
+no start-up circuit, held at its operating point by a nodeset. Both sat in one
+deck, so the reference was solved at every time step of both ramps although
+only its first point was read. It is now solved once by
+``benches/startup_reference.sp``, and the ``startup`` driver passes its bias
+current, common modes and trim reference to the ramp deck as parameters. The
+ramps keep their steps (5 ns and 50 ns). Every settling time of both ramps
+at every corner moved by at most 1.3 ns (ss_cold, bias current after the
+100 us ramp: 3.63808 to 3.63683 us), and each corner took 65 to 78
+CPU-seconds against about 134 in CI. The planted fault ``dead_startup`` reruns
+this bench at every corner after the rows, so the change also shortens the
+end of CI.
+
 Kept as they were
 -----------------
 
@@ -406,4 +422,11 @@ Records outside CI
 ------------------
 
 ``make yield``, ``make crossings``, ``make cal-loop`` and ``make
-training-map`` run the same decks. RECORD_PLACEHOLDER
+training-map`` run the same decks. ``make cal-loop CAL_SAMPLES=2 CORES=2`` was
+run once after the change, on commit ed968fa (the half step, the DAC before
+its repair). Seed 1 landed on code -1 with a residual of 0.139 LSB, as in its
+earlier record, and seed 2 on code 25 with 0.324 LSB, at 464 and 380
+CPU-seconds. ``signoff sim sweeps/yield.toml trim_drift --corner tt --samples
+2``, a part of ``make yield``, also ran on the new trim decks and gave the old
+deck's codes and residuals on both dies at 39 instead of 66 s a sample. The
+other records were not rerun.
