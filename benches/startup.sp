@@ -50,6 +50,9 @@ foreach ramp 1u 100u
   let cerr = abs(cm - cmref)
   let v90 = 0.9*vfinal
   meas tran t90 when v(vdd)=v90 rise=1
+  * A quantity that never enters its band is reported as settling no sooner than
+  * the end of the run, which fails the row instead of leaving it without a figure.
+  let floor_us = (time[length(time)-1] - t90)*1e6
 
   * bias current, 2% band
   let tib = -1
@@ -70,6 +73,7 @@ foreach ramp 1u 100u
     echo "settle_us = $&s"
   else
     echo "bias current never settled, ramp $ramp"
+    echo "settle_us = $&floor_us"
   end
 
   * eqp,eqn common mode, 20 mV band
@@ -86,6 +90,7 @@ foreach ramp 1u 100u
     echo "settle_us = $&s"
   else
     echo "eqp,eqn common mode never settled, ramp $ramp"
+    echo "settle_us = $&floor_us"
   end
 
   * op,on common mode, 20 mV band
@@ -105,6 +110,7 @@ foreach ramp 1u 100u
     echo "settle_us = $&s"
   else
     echo "op,on common mode never settled, ramp $ramp"
+    echo "settle_us = $&floor_us"
   end
 
   * trim_dac reference current, 2% band
@@ -125,6 +131,7 @@ foreach ramp 1u 100u
     echo "settle_us = $&s"
   else
     echo "trim_dac reference never settled, ramp $ramp"
+    echo "settle_us = $&floor_us"
   end
 end
 .endc

@@ -43,10 +43,11 @@ class Setup:
             lines.append(f"osdi {path}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, template, params=None, osdi=(), includes=None):
+    def run(self, name, template, params=None, osdi=(), includes=None, may_fail=()):
         """Run a bench deck with the corner's header, the cells, parameter overrides and extra OSDI models.
 
         includes maps a file that the deck includes, as the deck names it, to a file to include in its place.
+        may_fail names measures whose failure the deck itself handles, so their error lines are not fatal.
         """
         includes = dict(includes or {})
         body = (ROOT / template).read_text().splitlines()
@@ -84,7 +85,9 @@ class Setup:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (work / "run.log").write_text(log)
-        bad = [line for line in log.splitlines() if FATAL.match(line.strip())]
+        handled = re.compile(rf"^error: measure\s+({'|'.join(map(re.escape, may_fail))})\s", re.IGNORECASE)
+        bad = [line for line in log.splitlines()
+               if FATAL.match(line.strip()) and not (may_fail and handled.match(line.strip()))]
         if result.returncode != 0 or bad:
             raise SpiceError(f"{work / 'run.log'}: exit {result.returncode}; " + "; ".join(bad[:3]))
         return work

@@ -8,6 +8,8 @@ from .spice import Setup, SpiceError
 REFERENCE = "benches/startup_reference.sp"
 RAMPS = "benches/startup.sp"
 REFERENCE_FIGURES = ("iref", "cmref", "ocmref", "trefref")
+# a quantity that never enters its band leaves its measure empty, which the deck reports itself
+SETTLING_MEASURES = ("tib", "tcm", "tocm", "ttrim")
 
 # what the ramp deck prints: its meas results, its settling times and its notes
 MEASURE_LINE = re.compile(r"^(t90|tib|tcm|tocm|ttrim)\s+=\s+(\S+)\s*$", re.MULTILINE)
@@ -30,7 +32,7 @@ def main():
         setup = Setup()
         reference_log = (setup.run("reference", REFERENCE) / "run.log").read_text()
         values = reference(reference_log)
-        log = (setup.run("ramps", RAMPS, values) / "run.log").read_text()
+        log = (setup.run("ramps", RAMPS, values, may_fail=SETTLING_MEASURES) / "run.log").read_text()
     except (SpiceError, MeasureError, OSError, ValueError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
