@@ -242,6 +242,49 @@ tt, 447 s at ss_hot, 330 s at ss_cold, 604 s at ff_cold and 578 s at ff_hot,
 as the table above. That is still above the five minutes a corner planned
 for it, and ``signoff/pending`` lists the overrun.
 
+With the largest step at half the noise spacing and the repaired trim DAC
+(note *trim_dac passed the supply into op,on at large codes*), the CI run on
+commit 5f4c7ec gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - window_noise_ratio
+     - 0.983
+     - 0.992
+     - 0.997
+     - 0.974
+     - 0.975
+   * - trim_code
+     - 32
+     - 31
+     - 28
+     - 34
+     - 34
+   * - residual_lsb
+     - 0.169
+     - 0.305
+     - 0.439
+     - 0.194
+     - 0.311
+   * - cpu_s
+     - 470
+     - 429
+     - 374
+     - 591
+     - 525
+
+The residuals moved from the table above because the repaired DAC has other
+devices, so the die's trim sources draw anew and its step is 0.5 to 0.9%
+smaller, and ss_cold now lands on 28. The bench costs 39.8
+CPU-minutes for the five corners, and CI fits within its 25 minutes with it.
+
 More dies
 ---------
 

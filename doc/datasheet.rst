@@ -258,7 +258,7 @@ Calibration and training take at most 15,913 bits (159 us) by the
 controller's own count, and the transmitter must send PRBS7 for that long
 after train_req. On the model of the chain with the worst die of ``make
 yield`` (-34.7 to -37.0 mV of offset), training through the 5 MHz channel
-took 7,113 to 11,370 bits over the five corners and 4,193 bits through the
+took 6,980 to 11,370 bits over the five corners and 4,193 bits through the
 1 MHz channel at tt (*Training through the controller on the model*).
 
 .. figure:: datasheet_calibration.png
@@ -266,7 +266,7 @@ took 7,113 to 11,370 bits over the five corners and 4,193 bits through the
    Calibration of the worst die of ``make yield`` (seed 14) at tt by the
    controller through d_cosim on the transistor chain, with seeded noise at
    the follower's gate (``cal_loop``). The trim settles on code 32 and leaves
-   0.03 mV of offset.
+   0.20 mV of offset.
 
 .. figure:: datasheet_training.png
 
@@ -287,11 +287,11 @@ The closed loops at every corner, from the runs behind this datasheet:
      - ff_cold
      - ff_hot
    * - Residual after calibration, seed 14, transistor chain (LSB)
-     - 0.03
-     - 0.14
-     - 0.24
-     - 0.42
-     - 0.43
+     - 0.17
+     - 0.31
+     - 0.44
+     - 0.19
+     - 0.31
    * - Code chosen by training, 5 MHz channel, model
      - 0
      - 0
@@ -383,15 +383,15 @@ Equalizer response
 .. figure:: datasheet_response.png
 
    Response from the channel's source to op,on at tt for every code, with the
-   channel pole at the code's fitted zero (CI signoff run on commit 88033b9,
+   channel pole at the code's fitted zero (CI signoff run on commit 5f4c7ec,
    extracted core).
 
 .. figure:: datasheet_codes.png
 
    Fitted zero and bandwidth ratio against code at every corner (CI signoff
-   run on commit 88033b9, extracted core).
+   run on commit 5f4c7ec, extracted core).
 
-In this run code 0 has the narrowest ratio, 8.99x at ff_cold, where cap_cmim
+In this run code 0 has the narrowest ratio, 8.98x at ff_cold, where cap_cmim
 is at its best case and the device capacitance at eqp,eqn is not. The zero
 error is largest at ff_cold code 0 (25.7%), where most of it is the RC product
 of rppd and cap_cmim.
@@ -403,11 +403,46 @@ Receive eye
 
    Eyes at op,on and at dout over the counted PRBS7 period at 100 Mb/s, at tt
    and at ff_hot, the corner with the smallest op,on eye (CI signoff run on
-   commit 88033b9, extracted core).
+   commit 5f4c7ec, extracted core).
 
 The counted period is the second PRBS7 period, which starts 127 bit times
 after the first bit. The eye height in each title is the ``ber`` bench's
 eye_height_mv, read at the sampling point of the error count.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The ``psrr`` bench drives vdd with ac 1 and refers op - on to the input by the
+chain's own gain at each frequency, at code 0 and trim codes 0, +127 and -127
+(CI signoff run on commit 5f4c7ec, extracted core). The worst of the three
+trims is given per band, with trim 0 in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 10 kHz to 10 MHz (dB)
+     - 42.3 (54.3)
+     - 40.0 (52.9)
+     - 36.7 (55.6)
+     - 40.2 (53.7)
+     - 34.1 (50.8)
+   * - 10 to 100 MHz (dB)
+     - 42.7 (53.3)
+     - 40.8 (52.9)
+     - 38.2 (54.3)
+     - 40.2 (52.7)
+     - 29.0 (50.7)
+
+50 mVpp of supply ripple below 10 MHz therefore reaches the input as at most
+1 mVpp at trim codes 0 and +/-127. At full-scale trim the chain itself converts more of
+the supply above 10 MHz while op,on is unbalanced, which the 29.0 dB at ff_hot
+shows (note *trim_dac passed the supply into op,on at large codes*).
 
 Noise and error rate
 ~~~~~~~~~~~~~~~~~~~~
@@ -420,8 +455,8 @@ noise at op,on is integrated from 1 kHz to 1 GHz, which is conservative
 because the slicer filters further. Q is half the eye height at op,on over
 that rms noise, and the error rate is what Q gives for Gaussian noise,
 0.5 erfc(Q / sqrt 2). At tt the density at op,on is 185 nV/sqrt(Hz) at
-1 MHz, 161 nV/sqrt(Hz) at 10 MHz and 94 nV/sqrt(Hz) at 100 MHz, and the band
-above 10 MHz carries 1.68 of the 1.77 mV rms (read from the noise run of
+1 MHz, 161 nV/sqrt(Hz) at 10 MHz and 95 nV/sqrt(Hz) at 100 MHz, and the band
+above 10 MHz carries 1.68 of the 1.78 mV rms (read from the noise run of
 ``ber`` at tt in the run below). The smallest Q is at ff_hot, where the eye is
 smallest and the hot devices are noisiest.
 
@@ -522,7 +557,7 @@ output folder of a signoff run::
     make datasheet                                   # RUN=build/signoff/haber_lume
     make datasheet RUN=path/to/run LABEL="name of the run"
 
-The figures in this document come from the CI signoff run on commit 7e2718d
+The figures in this document come from the CI signoff run on commit 5f4c7ec
 on a clean clone. The script fails on a missing run folder, raw file or
 figure, and on any log line that it cannot read, rather than leave a plot or a
 row out.

@@ -1,4 +1,4 @@
-CI_LINE_PLACEHOLDER
+CI on commit 5f4c7ec: 163 CPU-minutes, 23.1 minutes on 8 cores
 
 Simulation cost
 ===============
@@ -27,7 +27,172 @@ A setting that moves a figure further is not taken.
 CPU by bench
 ------------
 
-CPU_TABLE_PLACEHOLDER
+``time bash .ci/run`` on a clean clone of commit 5f4c7ec, with an empty HOME,
+took 23 min 3 s of real time and 160.2 user plus 2.9 system CPU-minutes. On
+commit 74dd046 it took 33.0 minutes and 203.3 CPU-minutes. Each bench's
+minutes on one thread are the spans of its job folders added up
+(``python3 -m haber_lume.run_cost build/signoff/haber_lume``). The before
+column is the same measure from the CI run on commit 74dd046, where it was
+recorded for the ten largest benches only. Faults count separately, because
+signoff runs them after the rows. ``gm_core``'s configuration ran beside these
+jobs and ended after 39 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Jobs
+     - Minutes on one thread, before
+     - Minutes on one thread, after
+     - Longest job (min)
+     - Started, ended (min into the run)
+   * - ``cal_loop``
+     - 5
+     - 31
+     - 42.4
+     - 10.3
+     - 6.5, 17.0
+   * - ``ber``
+     - 6
+     - 56
+     - 22.3
+     - 4.2
+     - 1.3, 5.5
+   * - ``trim``
+     - 35
+     - 27
+     - 18.6
+     - 1.2
+     - 14.9, 18.7
+   * - ``steps``
+     - 5
+     - 12
+     - 11.7
+     - 2.5
+     - 13.0, 16.9
+   * - ``training``
+     - 5
+     - 11
+     - 11.6
+     - 2.7
+     - 7.3, 14.2
+   * - ``eq_ac``
+     - 40
+     - 12
+     - 10.7
+     - 0.4
+     - 0.0, 1.5
+   * - ``ctrl_flow``
+     - 1
+     - 6, on two threads
+     - 6.5
+     - 6.5
+     - 6.5, 13.0
+   * - ``model``
+     - 5
+     - 7
+     - 6.4
+     - 1.6
+     - 5.5, 7.8
+   * - ``startup``
+     - 5
+     - 9
+     - 5.4
+     - 1.1
+     - 5.1, 6.5
+   * - ``fault dead_startup``
+     - 5
+     - not recorded
+     - 5.3
+     - 1.1
+     - 19.4, 22.6
+   * - ``loops``
+     - 5
+     - not recorded
+     - 4.0
+     - 1.1
+     - 4.3, 5.6
+   * - ``offset``
+     - 30
+     - 6
+     - 3.9
+     - 0.2
+     - 1.8, 3.8
+   * - ``fault trim_sign_reversed``
+     - 5
+     - not recorded
+     - 3.7
+     - 1.2
+     - 19.4, 21.2
+   * - ``trim_dac``
+     - 35
+     - not recorded
+     - 2.6
+     - 0.1
+     - 18.3, 18.9
+   * - ``training_slow``
+     - 1
+     - not recorded
+     - 2.0
+     - 2.0
+     - 12.5, 14.5
+   * - ``psrr``
+     - 5
+     - not recorded
+     - 1.8
+     - 0.5
+     - 18.8, 19.3
+   * - ``headroom``
+     - 5
+     - not recorded
+     - 1.4
+     - 0.3
+     - 3.8, 4.4
+   * - ``fault gm1_uncrossed``
+     - 10
+     - not recorded
+     - 1.1
+     - 0.1
+     - 19.4, 20.0
+   * - ``slicer``
+     - 5
+     - not recorded
+     - 0.7
+     - 0.1
+     - 1.4, 1.9
+   * - ``fault ctrl_steady_low_locks``
+     - 1
+     - not recorded
+     - 0.1
+     - 0.1
+     - 19.3, 19.4
+   * - ``ctrl_tb``
+     - 1
+     - not recorded
+     - 0.0
+     - 0.0
+     - 6.5, 6.5
+   * - ``cal_mux``
+     - 5
+     - not recorded
+     - 0.0
+     - 0.0
+     - 18.3, 18.3
+   * - total
+     - 220
+     -
+     - 162.3
+     -
+     -
+
+The rows ended 19.3 minutes into the chain's configuration (``psrr``'s last
+corner), with ``cal_loop``'s last corner ending at 17.0 minutes, and the faults
+took the last 3.3 minutes, set by ``dead_startup``'s three rounds of
+``startup``. ``cal_loop`` rose from 31 to 42.4 minutes,
+because its largest step is now half its noise spacing and the repaired
+trim DAC adds devices to the chain, and it costs 6.2 to 9.8 CPU-minutes a
+corner (its own ``cpu_s``). ``ctrl_flow`` runs the controller's flow on two
+threads.
 
 How the runs are scheduled
 --------------------------
@@ -39,7 +204,9 @@ rows follow in the order of ``signoff/haber_lume.toml``. This was seen on a
 scratch configuration of command benches that print their start time: with 14
 benches and 8 threads the first 8 rows started together and the next 6 when
 those ended, reversing the rows reversed the start order, and a planted fault
-started after the last row had ended. ``cal_loop`` and ``training``, the
+started after the last row had ended. In CI each of the four planted faults
+then runs its corners two at a time, so the fault with the longest bench sets
+the end of the run. ``cal_loop`` and ``training``, the
 longest of the project's own jobs, therefore stand first among its rows. The
 two configurations also run at once (``make test``), because ``gm_core``'s
 short jobs held up the chain's long ones while they ran first.
@@ -406,9 +573,17 @@ current, common modes and trim reference to the ramp deck as parameters. The
 ramps keep their steps (5 ns and 50 ns). Every settling time of both ramps
 at every corner moved by at most 1.3 ns (ss_cold, bias current after the
 100 us ramp: 3.63808 to 3.63683 us), and each corner took 65 to 78
-CPU-seconds against about 134 in CI. The planted fault ``dead_startup`` reruns
-this bench at every corner after the rows, so the change also shortens the
-end of CI.
+CPU-seconds against about 134 a job in the CI run on commit 43a0bb1. The
+planted fault ``dead_startup`` reruns this bench at every corner after the
+rows, so the change also shortens the end of CI.
+
+A quantity that never enters its band now prints the time from 90% of the
+supply to the end of the run (20.1 us after the 1 us ramp, 30 us after the
+100 us ramp) as its settling time, which fails the row. The deck bench left
+such a run without a figure, which signoff counts as a failed row, while a
+command bench that stops counts as a check that could not run, and the fault
+would then not have been seen to turn its row from pass to fail. Under
+``dead_startup`` the row now reads 20.1 us at tt and 30 us at ss_cold.
 
 Kept as they were
 -----------------

@@ -17,50 +17,80 @@ The Gm-C lead's zero gm1/Ca cancels the channel pole and its pole gm2/(Ca + Cp) 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/haber_lume.toml` of `.ci/run` on a clean clone (commit 88033b9), except the rows of the controller, which come from `make ctrl-tb`, `make flow` and `make flow-power` on the RTL as committed with them, and the last four rows (`cal_loop`, `training`, `training_slow`), which come from the `.ci/run` on commit 7e2718d. The datasheet's table and plots come from that later run. gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
+Every figure below comes from the `.ci/run` on a clean clone of commit 5f4c7ec, except the controller's power (`make flow-power` on the RTL as committed with it) and the dies of `make yield` (`doc/yield.rst`, an older record). gm_core is simulated as its extracted layout (capacitance only, from `signoff extract`), and the other blocks as schematics with estimated wire loads. signoff's own table calls every row "met on the schematic" because the configuration is of kind models and not every block is drawn, but the cells file of each run starts with "gm_core, extracted by Magic". `loops` and the reference of `startup` rebuild parts of gm_core from its schematic subcircuits and print so, as do the input ranges of `headroom`. The rows of `training` run the Verilog-A model with parameters from the same netlists. Corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 105 C), ss_cold (1.14 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.14 V, 105 C), with rppd and cap_cmim at their worst case on the slow corners and their best case on the fast ones.
 
 | Figure | Limit | tt | Worst, corner |
 |---|---|---|---|
-| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.61x, 10.78x | 8.99x, ff_cold code 0 |
+| Equalized bandwidth over channel pole, codes 0 and 7 | at least 8x | 9.60x, 10.78x | 8.98x, ff_cold code 0 |
 | Peaking, codes 0 and 7 | at most 1 dB | 0 dB | 0 dB |
 | Zero error against 50 uS / (2 pi Ca), all codes | at most 30% | 2.5 to 4.1% | 25.7%, ff_cold code 0 |
 | Bit errors, PRBS7 at 100 Mb/s through the 5 MHz channel | 0 | 0 | 0 at every corner |
 | Bits right over one PRBS7 period | 127 | 127 | 127 at every corner |
 | Supply power while receiving | at most 2.8 mW | 2.02 mW | (tt only) |
-| Slicer delay at 10 mV overdrive from the full opposite level (schematic) | at most 3 ns | 1.48, 1.57 ns | 1.82 ns, ss_hot |
+| Slicer delay at 10 mV overdrive from the full opposite level (schematic) | at most 3 ns | 1.48, 1.57 ns | 1.83 ns, ss_hot |
 | Input-referred offset sigma, 30 fixed-seed samples | at most 18 mV | 14.7 mV | (tt only) |
 | Input common-mode headroom (ap,an; eqp,eqn; op,on) | at least 50 mV | 226 mV | 107 mV, ff_hot (op,on) |
 | Phase margin of every loop (gm_core and the trim reference rebuilt from their schematics) | at least 60 deg | 78.4 deg | 77.8 deg, ff_cold |
 | Start-up settling after 1 us and 100 us supply ramps | at most 5 us | 2.9 us | 3.64 us, ss_cold |
-| Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.9% | 3.7%, ss_cold |
+| Overshoot of the Gm-C lead's step through the channel, codes 0 and 7 (project row) | at most 10% | 1.8% | 3.7%, ss_cold |
 | Overshoot of the eqp,eqn common mode after a current step (project row) | at most 10% | 0.1% | 0.3%, ss_cold |
-| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.5%, 2.4% | 4.9%, ss_cold code 7 |
+| Verilog-A model against the equalized bandwidth, codes 0 and 7 | at most 15% | 0.54%, 0.56% | 1.44%, ff_hot code 0 |
 | Q, half the op,on eye over its rms noise from 1 kHz to 1 GHz (project row) | at least 7 | 17.4 | 11.8, ff_hot |
-| Error rate that Q gives for Gaussian noise (estimate) | | 2e-69 | 5e-33, ff_hot |
+| Error rate that Q gives for Gaussian noise (estimate) | | 2e-68 | 2e-32, ff_hot |
 | Vds above Vdsat of the post_amp's tail, pair and cascodes and of every bias mirror that sets a block's current (project row) | at least 50 mV | 79.8 mV | 60.4 mV, ff_hot (post_amp pair) |
 | Stretch: bit errors at 200 Mb/s | 0 | 0 | (tt only) |
-| Stretch: tenfold equalization | at least 10x | 9.61x | 8.99x, missed |
-| Trim step at the input, codes -16 to 16 (project row) | at most 1.5 mV | 1.07 mV | 1.25 mV, ss_cold |
-| Trim full scale, op,on's shift over the small-signal gain (project row) | at least 110 mV | 133 mV | 122 mV, ff_cold |
-| Trim step's change from -40 to 105 C (project row) | at most 10% | 3.9% | (tt only) |
-| Residual offset after the calibration search, sigma of 30 samples, quantization only (project row) | at most 1 mV | 0.67 mV | (tt only) |
+| Stretch: tenfold equalization | at least 10x | 9.60x | 8.98x, missed |
+| Trim step at the input, codes -16 to 16 (project row) | at most 1.5 mV | 1.07 mV | 1.24 mV, ss_cold |
+| Trim full scale, op,on's shift over the small-signal gain (project row) | at least 110 mV | 133 mV | 121 mV, ff_cold |
+| Trim step's change from -40 to 105 C (project row) | at most 10% | 3.7% | (tt only) |
+| Residual offset after the calibration search, sigma of 30 samples, quantization only (project row) | at most 1 mV | 0.68 mV | (tt only) |
 | Noise that a 16-sample vote leaves at a search decision (estimate) | | 0.72 mV | 0.83 mV, ff_hot |
 | cal_mux gate resistance at 0.85 and 0.95 V, both modes (project row) | at most 200 ohm | 85 ohm | 106 ohm, ss_cold |
-| trim_dac's capacitance on op and on at 100 MHz, codes 0 and +/-127 (project row) | at most 5 fF | 2.7 fF | 4.2 fF, ff_hot |
-| trim_dac's supply current (project row) | at most 50 uA | 27.6 uA | 29.0 uA, ff_cold |
-| trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.85 LSB | 0.69 LSB, tt sample 6 |
-| Input-referred rejection of vdd at op,on from 10 kHz to 10 MHz, trim codes 0 and +/-127 (`psrr`, project row) | at least 34 dB | not yet in a CI run | |
-| Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`) | | 1 of 20, 0 of 20 | 2 of 20, 0 of 20 (ff_cold) |
-| Controller testbench, failing cases against the chain's stand-in (`ctrl_tb`; one listed miss apart) | 0 | 0 of 21 | |
+| trim_dac's capacitance on op and on at 100 MHz, codes 0 and +/-127 (project row) | at most 5 fF | 3.3 fF | 4.2 fF, ff_hot |
+| trim_dac's supply current (project row) | at most 50 uA | 31.5 uA | 33.2 uA, ff_cold |
+| trim_dac's smallest step, nominal and 30 samples (project rows) | above 0 | 0.98 LSB | 0.82 LSB, tt sample 1 |
+| Input-referred rejection of vdd at op,on from 10 kHz to 10 MHz, worst of trim codes 0 and +/-127 (`psrr`, project row) | at least 34 dB | 42.3 dB | 34.1 dB, ff_hot (-127) |
+| The same from 10 to 100 MHz (printed beside it, no row) | | 42.7 dB (53.3 dB at trim 0) | 29.0 dB, ff_hot (-127) |
+| Dies with bit errors under 20 fixed-seed samples, before and after calibration (`make yield`, older record) | | 1 of 20, 0 of 20 | 2 of 20, 0 of 20 (ff_cold) |
+| Controller testbench, failing cases against the chain's stand-in (`ctrl_tb`; one listed miss apart) | 0 | 0 of 23 | |
 | Controller setup and hold slack at 200 MHz, slow and fast logic corners, 5% derate (`ctrl_flow`) | at least 0 ns | | 0.450 ns setup (slow), 0.077 ns hold (fast) |
 | Controller power at 100 MHz, typical, busy and idle (`make flow-power`, vectorless estimate on the routed block) | | 3.3 mW, 0.25 mW | |
 | Controller routing DRC and antenna violations (`ctrl_flow`) | 0 | 0, 0 | |
-| Residual after the controller calibrates the worst die of `make yield` (seed 14) on the transistor chain through d_cosim, seeded noise (`cal_loop`, project row) | at most 2 LSB | 0.03 LSB | 0.43 LSB, ff_hot |
+| Residual after the controller calibrates the worst die of `make yield` (seed 14) on the transistor chain through d_cosim, seeded noise (`cal_loop`, project row) | at most 2 LSB | 0.17 LSB | 0.44 LSB, ss_cold |
+| op,on's rms in the calibration transient over its `.noise` rms (`cal_loop`, project row) | 0.95 to 1.05 | 0.983 | 0.974, ff_cold |
 | Code that training chooses on the model through the 5 MHz channel, worst die's offset (`training`) | | 0 | 1 at ff_cold and ff_hot, the widest eye there |
 | Errors over a PRBS7 period after training, 5 MHz channel at every corner and 1 MHz at tt (`training`, `training_slow`, project rows) | 0 | 0, 0 | 0 |
 | Chosen code's eye short of the widest code's (`training`, `training_slow`, project rows) | at most 2 LSB | 0, 0 | 0 |
 
-The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.94 UI at ff_hot, the smallest; dout is 0.97 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.77 mV at tt (2.28 mV referred to the input) and 1.52 to 1.98 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`). In the CI run on commit 7e2718d the whole `.ci/run` took 38.4 minutes and 234.7 CPU-minutes (user plus system) on 8 cores, against 20.6 minutes and 137.7 CPU-minutes on commit 19643c9 before the closed loops. Its run folders give the benches' wall times a corner on one thread: `ber` 11.1 to 12.4 minutes (8 to 9 in the earlier run, because `cal_loop` ran beside it), `cal_loop` 5.2 to 8.5 minutes, `training` 2.0 to 2.9 minutes and `training_slow` 2.2, `model` 1.2 to 2.2, and the controller's flow 6.3 minutes on two threads. `signoff/pending` lists the overrun of the 180 CPU-minutes budgeted for CI with the closed loops.
+The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.93 UI at ff_hot, the smallest; dout is 0.98 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.78 mV at tt (2.28 mV referred to the input) and 1.53 to 1.99 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`).
+
+`time bash .ci/run` on that clean clone, with an empty HOME, took 23.1 minutes on 8 cores and 163 CPU-minutes (160.2 user and 2.9 system), against 33.0 minutes and 203.3 CPU-minutes on commit 74dd046. Each bench's time below is the spans of its job folders added up (`python3 -m haber_lume.run_cost build/signoff/haber_lume`); the before column is the same measure from the run on commit 74dd046, which recorded only its ten largest benches. How each transient's step and each sweep was chosen, with the figures before and after at every corner, is in `doc/simulation_cost.rst`.
+
+| Bench | Jobs | Minutes on one thread, before | Minutes on one thread, after | Longest job (min) |
+|---|---|---|---|---|
+| `cal_loop` | 5 | 31 | 42.4 | 10.3 |
+| `ber` | 6 | 56 | 22.3 | 4.2 |
+| `trim` | 35 | 27 | 18.6 | 1.2 |
+| `steps` | 5 | 12 | 11.7 | 2.5 |
+| `training` | 5 | 11 | 11.6 | 2.7 |
+| `eq_ac` | 40 | 12 | 10.7 | 0.4 |
+| `ctrl_flow` | 1 | 6, on two threads | 6.5 | 6.5 |
+| `model` | 5 | 7 | 6.4 | 1.6 |
+| `startup` | 5 | 9 | 5.4 | 1.1 |
+| `fault dead_startup` | 5 | not recorded | 5.3 | 1.1 |
+| `loops` | 5 | not recorded | 4.0 | 1.1 |
+| `offset` | 30 | 6 | 3.9 | 0.2 |
+| `fault trim_sign_reversed` | 5 | not recorded | 3.7 | 1.2 |
+| `trim_dac` | 35 | not recorded | 2.6 | 0.1 |
+| `training_slow` | 1 | not recorded | 2.0 | 2.0 |
+| `psrr` | 5 | not recorded | 1.8 | 0.5 |
+| `headroom` | 5 | not recorded | 1.4 | 0.3 |
+| `fault gm1_uncrossed` | 10 | not recorded | 1.1 | 0.1 |
+| `slicer` | 5 | not recorded | 0.7 | 0.1 |
+| `fault ctrl_steady_low_locks` | 1 | not recorded | 0.1 | 0.1 |
+| `ctrl_tb` | 1 | not recorded | 0.0 | 0.0 |
+| `cal_mux` | 5 | not recorded | 0.0 | 0.0 |
+| total | 220 | | 162.3 | |
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
@@ -83,7 +113,7 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, Icarus Verilog, Yosys with slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `.ci/run` installs Debian's Icarus Verilog where the machine has none, and stops with a message when any other of these is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. Every row of the specification is met, and so are the project's own rows and the five locked rows of the controller. The pending list names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), and two budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz) and the follower's output resistance at ss_cold (155 against 150 ohm). `signoff run signoff/gm_core.toml` ends SIGNOFF PASS.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, Icarus Verilog, Yosys with slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `.ci/run` installs Debian's Icarus Verilog where the machine has none, and stops with a message when any other of these is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. Every row of the specification is met, and so are the project's own rows and the five locked rows of the controller. The pending list names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz), the follower's output resistance at ss_cold (155 against 150 ohm) and `cal_loop`'s CPU (6.2 to 9.8 minutes a corner against about five), the supply rejection from 10 to 100 MHz at full-scale trim (29.0 dB at ff_hot against 50.7 dB at trim 0), the ff_hot code of `cal_loop`, which moved by one step when its step was halved (`doc/simulation_cost.rst`), and the five misses of `make training-map`. Both configurations end SIGNOFF PASS in the run above.
 
 ## Layout of the repository
 
@@ -104,6 +134,6 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 ## Benches
 
-`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. Each trip point is found on a coarse pass and then read on the fine grid over the coarse interval that holds the crossing, so it falls between the same two grid points as on a whole fine sweep, and the residual is first swept over +/-2.4 mV of its grid. The design and its rows are in `doc/calibrated_mode.rst`. `startup` solves the chain without its start-up circuit once at its operating point (`startup_reference.sp`) and passes its bias current and common modes to the ramp deck as parameters, so the reference is not carried through both ramps. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
+`eq_ac` and `ber` need a figure from one simulation before the next can start. `eq_ac` first fits the code's zero to the complex lead response, then puts the RC channel's pole exactly there and measures the chain from the channel's source to op,on. `ber` fits the zeros of all eight codes, takes the one nearest the 5 MHz channel, and counts errors over the second PRBS7 period. At the same code it runs `.noise` with the source held at its common mode and the source and channel resistors noiseless, integrates the density at op,on from 1 kHz to 1 GHz, and prints the Q factor, half the eye height over that rms noise. It fails if the post_amp's rppd loads show no thermal noise. `steps` fits the zeros of codes 0 and 7 the same way, puts the channel's pole there and steps the source by one bit, then steps the eqp,eqn common mode with equal currents into both nodes. It prints the overshoot and 2% settling time of each, which show the drawn core's own loops closed, since `loops` opens them on a core rebuilt from its schematic. `headroom` prints the input ranges of the gm units and the slicer against the chain's common modes, then reviews every MOS device of the chain at its operating point (the extracted gm_core included, its devices found by their nets). It writes each device's Vds, Vdsat and role to `op_review.csv` in its run folder, prints the worst margin of each block and role, and prints `amp_margin_mv` for the post_amp's tail, pair and cascodes and every bias mirror that sets a block's current. Each is a signoff command bench whose Python driver runs the plain decks `benches/eq_ac.sp`, `benches/ber.sp`, `benches/ber_noise.sp`, `benches/headroom.sp` and `benches/steps.sp` with the corner's models. `trim` runs the calibrated mode's decks on the whole chain at DC. In a nominal run it takes the trim step from the trip points at codes -16 and 16, the full scale from op,on at codes -127 and 127 with cal high over the small-signal gain, the step again at -40 and 105 C at tt, and the input noise with cal high from a `.noise` run, with what a 16-sample vote leaves of it, both printed as estimates. In a mismatch sample it runs the successive-approximation search in one ngspice run (the sign at code 0, then the magnitude from the MSB, one operating point a decision) and prints the residual with the found code and `op_first_bit_mv`, which pairs the die with `offset`'s. Each trip point is found on a coarse pass and then read on the fine grid over the coarse interval that holds the crossing, so it falls between the same two grid points as on a whole fine sweep, and the residual is first swept over +/-2.4 mV of its grid. The design and its rows are in `doc/calibrated_mode.rst`. `startup` solves the chain without its start-up circuit once at its operating point (`startup_reference.sp`) and passes its bias current and common modes to the ramp deck as parameters, so the reference is not carried through both ramps. A quantity that never enters its band is given the time from 90% of the supply to the end of the run as its settling time, which fails the row. The other benches are plain decks. `amp_gain`, outside CI, prints the post_amp's gain and output pole in the chain at each corner.
 
 The reference design is the Gm-C post-equalizer in *An Adaptive Gm-C Filter Based Post-Equalizer for Wide-Band Visible Light Communication Systems* (E. Haydar, M.S. thesis, Bogazici University, 2022), whose post-layout figures (Table 3.5) show at least 11.7x equalization over the same eight zeros.
