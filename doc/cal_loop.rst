@@ -76,10 +76,10 @@ The source is straight lines between Gaussian samples 0.5 ns apart, drawn
 by numpy from a fixed seed from cal_req on. Its two-sided spectrum is
 sigma^2 dt sinc^4(f dt). The ``.noise`` run gives, with the source as its
 input, the output density at op,on and the density referred to the source,
-whose ratio is the gain |H(f)| from the source to op,on. sigma is chosen so
+whose ratio is the gain ``|H(f)|`` from the source to op,on. sigma is chosen so
 that
 
-    integral from 1 kHz to 1 GHz of 2 sigma^2 dt sinc^4(f dt) |H(f)|^2 df
+    integral from 1 kHz to 1 GHz of 2 sigma^2 dt sinc^4(f dt) \|H(f)\|^2 df
 
 equals the square of the ``.noise`` run's own rms at op,on over the same
 band (default solver, never KLU; the post_amp loads are checked for thermal
