@@ -19,7 +19,8 @@ Code map
 
 For each channel pole from 0.5 to 6 MHz and each code, the model receives the
 PRBS7 pattern of ``ber`` (two periods and 16 bits, 100 mVpp, the second period
-counted) through the RC channel. A code is open when dout has no error. Each
+counted) through the RC channel. The model's devices are silent, so the map
+is noiseless. A code is open when dout has no error. Each
 table gives the eye height at op,on in mV at the sampling point of the count,
 with the number of errors at dout in brackets where there are any. The model's
 zero of each code, gm1/(2 pi Ca), heads each table.
@@ -158,7 +159,9 @@ ff_cold:
 
 At 50 Mb/s the 0.7 MHz channel is open with codes 2 to 7 at tt and 3 to 7 at
 ff_cold, and the 0.5 MHz channel with codes 3 to 7 at tt and 5 to 7 at
-ff_cold. Half the bit rate is therefore enough for the slowest LEDs.
+ff_cold. These eyes, like those through 1 and 1.4 MHz at 100 Mb/s, are small
+against the chain's own noise at op,on, so such a channel loses bits on a
+chip (the datasheet's *Operating modes*).
 
 tt:
 

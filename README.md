@@ -96,7 +96,7 @@ The datasheet, with the electrical characteristics of every corner, the response
 
 The sweeps outside CI are recorded in `doc/crossings.rst` and `doc/yield.rst`. Every row of the specification is met at the two crossings that are not corners (`make crossings`), with Q = 13.1 and 21.2. The project row amp_headroom is missed at ss_hot_fast_rc by the slicer's tails (21.6 and 44.5 mV), which `signoff/pending` lists. Under 20 fixed-seed mismatch samples on the present design, seed 14 loses bits untrimmed at tt and at ff_cold and seed 2 at ff_cold, and no sample at either corner loses a bit after calibration. The search found trim codes from -23 to 33 and left residuals of 0.68 mV sigma at tt and 0.60 mV at ff_cold. Calibrated at 27 C and read at -40 and 105 C with the same code, the residual grows to 3.0 mV sigma and 5.4 mV at worst, mostly the chain's own offset moving with temperature (`make yield`, `doc/yield.rst`, whose static-offset margins are older and predate the headroom repairs). No row of the specification holds these shares.
 
-The Verilog-A model of the chain (`model/haber_lume.va`, `doc/model.rst`) takes its parameters at each corner from runs on the same netlists, the trim step and the slicer's range and pole included, and follows the extracted chain's equalized bandwidth within 1.5% at codes 0 and 7 once the bank's switch resistance is modelled (`model` bench). Its code map shows that 100 Mb/s is received at every corner through channel poles of 1 MHz and above, but not at 0.7 MHz or below, where 50 Mb/s is, and a PRBS15 period through the 5 MHz channel at ff_cold has no error (`make code-map`, `make long-pattern`, `doc/code_map.rst`). The transistor chain through the 0.7 MHz channel at tt confirms the first point with the same 20 errors in 127 bits.
+The Verilog-A model of the chain (`model/haber_lume.va`, `doc/model.rst`) takes its parameters at each corner from runs on the same netlists, the trim step and the slicer's range and pole included, and follows the extracted chain's equalized bandwidth within 1.5% at codes 0 and 7 once the bank's switch resistance is modelled (`model` bench). In its noiseless code map some code receives 100 Mb/s at every corner through channel poles of 1 MHz and above, but none at 0.7 MHz or below, where 50 Mb/s is, and a PRBS15 period through the 5 MHz channel at ff_cold has no error (`make code-map`, `make long-pattern`, `doc/code_map.rst`). Through 1 and 1.4 MHz at 100 Mb/s, and through 0.7 and 0.5 MHz at 50 Mb/s, the widest eye at op,on is small against the chain's own noise there, so those channels lose bits on a chip (the datasheet's *Operating modes*). The transistor chain through the 0.7 MHz channel at tt counts the same 20 errors in 127 bits as the model.
 
 ## Running it
 
