@@ -312,9 +312,8 @@ e09f08a). Through 1 and 1.4 MHz the widest eye at op,on there is 4.7 to
 5.6 mV and 14.0 to 16.4 mV over the map's four corners, small against the
 chain's own noise at op,on, 1.53 to 1.99 mV rms over the corners in
 ``ber`` (*Noise and error rate*: CI run on commit 5f4c7ec, extracted core,
-code 0 through the 5 MHz channel). Those
-channels therefore lose bits on a chip. Training on the model is noiseless
-too. It ends with a code that receives without error in 29 of the 30 runs
+code 0 through the 5 MHz channel). Those channels therefore lose bits on a
+chip. Training on the model is noiseless too. It ends with a code that receives without error in 29 of the 30 runs
 from 1 to 5 MHz over the five corners. Through 1 MHz at ss_cold, where only
 one code has a 2-step eye, it raises fail, and in four slow-channel runs at
 the fast corners it keeps a code 2.3 to 4.0 steps short of the widest eye
@@ -551,10 +550,11 @@ channels carry:
   receives 0.7 MHz or below, where the eightfold bandwidth is near 6 MHz. The
   transistor chain at tt through the 0.7 MHz channel with code 7 counts the
   same 20 errors in 127 bits as the model.
-- In a noiseless run at 50 Mb/s, the 0.7 MHz channel is received with codes
-  3 to 7 at tt and ff_cold and the 0.5 MHz channel with codes 5 to 7. Their
-  widest eyes at op,on, 17.9 to 18.9 mV and 6.5 to 7.2 mV, are no larger
-  against the noise than those through 1.4 and 1 MHz at 100 Mb/s.
+- In a noiseless run at 50 Mb/s (``make code-map`` on commit e09f08a), the
+  0.7 MHz channel is received with codes 3 to 7 at tt and ff_cold and the
+  0.5 MHz channel with codes 5 to 7. Their widest eyes at op,on, 17.9 to
+  18.9 mV and 6.5 to 7.2 mV, are no larger against the noise than those
+  through 1.4 and 1 MHz at 100 Mb/s.
 - At ff_cold the 5 MHz channel gives a larger eye with code 1 (65.6 mV) than
   with code 0 (46.7 mV), the code nearest the pole. Code selection should be
   made by the eye.

@@ -1,14 +1,18 @@
-CI on commit 5f4c7ec: 163 CPU-minutes, 23.1 minutes on 8 cores
+CI on commit 7d8e041: 196 CPU-minutes, 27.8 minutes on 8 cores (5f4c7ec, the same netlists: 163 and 23.1)
 
 Simulation cost
 ===============
 
 CI runs every bench of both configurations at five corners on 8 cores, and
-most of its time is the whole chain in ngspice. We keep it within 25 minutes
-by choosing each transient's step and tolerance from a comparison of the
-bench's own figures at every corner, by reading trip points on a coarse sweep
-before the fine grid, and by starting the longest jobs first. No row, corner,
-sample count, counted period or fault has left CI for it.
+most of its time is the whole chain in ngspice. The plan holds it to 25
+minutes. Its cost comes down by choosing each transient's step and tolerance
+from a comparison of the bench's own figures at every corner, by reading trip
+points on a coarse sweep before the fine grid, and by starting the longest
+jobs first. No row, corner,
+sample count, counted period or fault has left CI for it. The last run, on
+commit 7d8e041 with the netlists of 5f4c7ec, missed the 25 minutes (the
+README's CPU table; ``signoff/pending``, ci_wall_time). The tables below are
+from the run on 5f4c7ec.
 
 A new setting is taken only if, at every corner:
 
