@@ -410,8 +410,8 @@ reason.
        channel, with the CPU of ``time bash .ci/run`` beside it. The longest
        own rows start first, and both configurations run at once.
      - The first line of ``doc/simulation_cost.rst`` and the README's CPU
-       table, from the same CI run. The run on commit 7d8e041 took 27.8
-       minutes, which ``signoff/pending`` lists.
+       table, from the same CI run. Runs of the same netlists took 23.1 to
+       27.8 minutes, which ``signoff/pending`` lists.
    * - 42
      - A step chosen on today's well-damped chain would read a true 12%
        overshoot as about 8%.

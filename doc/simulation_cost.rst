@@ -1,4 +1,4 @@
-CI on commit 7d8e041: 196 CPU-minutes, 27.8 minutes on 8 cores (5f4c7ec, the same netlists: 163 and 23.1)
+CI on commit 41d4181: 171 CPU-minutes, 24.5 minutes on 8 cores (the netlists of 5f4c7ec, which took 163 and 23.1, and of 7d8e041, 196 and 27.8)
 
 Simulation cost
 ===============
@@ -9,10 +9,10 @@ minutes. Its cost comes down by choosing each transient's step and tolerance
 from a comparison of the bench's own figures at every corner, by reading trip
 points on a coarse sweep before the fine grid, and by starting the longest
 jobs first. No row, corner,
-sample count, counted period or fault has left CI for it. The last run, on
-commit 7d8e041 with the netlists of 5f4c7ec, missed the 25 minutes (the
-README's CPU table; ``signoff/pending``, ci_wall_time). The tables below are
-from the run on 5f4c7ec.
+sample count, counted period or fault has left CI for it. Three runs of the
+same netlists took 23.1 to 27.8 minutes, a spread wider than the margin to
+the 25 minutes (the README's CPU table; ``signoff/pending``, ci_wall_time).
+The tables below are from the run on 5f4c7ec.
 
 A new setting is taken only if, at every corner:
 

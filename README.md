@@ -64,33 +64,33 @@ Every figure below comes from the `.ci/run` on a clean clone of commit 5f4c7ec, 
 
 The eye at the slicer input (op,on) over the counted period is 62 mV high and 0.98 UI wide at tt, and 44 mV and 0.93 UI at ff_hot, the smallest; dout is 0.98 UI wide at tt and at least 0.90 UI at every corner (`ber`). The rms noise at op,on is 1.78 mV at tt (2.28 mV referred to the input) and 1.53 to 1.99 mV over the corners, from a `.noise` run of the same netlist, code and corner (`doc/datasheet.rst`, Noise and error rate). The post_amp's gain is 11.1 at tt and 10.3 at ff_hot, where it was 7.45 before its cascode bias was hung from the pair's source (`doc/notes/post_amp_hot_headroom.rst`). The drawn gm_core passes its own `signoff run signoff/gm_core.toml` (zero DRC errors, LVS match, unit gm 41.6 to 55.6 uS over the corners, both planted faults caught) and is described in `doc/gm_core_layout.rst`. Its extracted Cp is about 10% below the schematic's (`doc/trade.rst`).
 
-`time bash .ci/run` on a clean clone of commit 5f4c7ec, with an empty HOME, took 23.1 minutes on 8 cores and 163 CPU-minutes (160.2 user and 2.9 system), against 33.0 minutes and 203.3 CPU-minutes on commit 74dd046. The last CI run, on a clean clone of commit 7d8e041 with an empty HOME, took 27.8 minutes on 8 cores and 196 CPU-minutes (192.6 user and 3.5 system). Its netlists are those of 5f4c7ec, and the datasheet's table and plots regenerated from its run folder are identical to those of 5f4c7ec, but every bench of a minute or more took 4 to 50% more thread time; the cause was not traced, and the 25 minutes of the plan are missed on that run (`signoff/pending`, ci_wall_time). Each bench's time below is the spans of its job folders added up (`python3 -m haber_lume.run_cost build/signoff/haber_lume`); the 74dd046 column recorded only its ten largest benches. How each transient's step and each sweep was chosen, with the figures before and after at every corner, is in `doc/simulation_cost.rst`.
+`time bash .ci/run` on a clean clone of commit 5f4c7ec, with an empty HOME, took 23.1 minutes on 8 cores and 163 CPU-minutes (160.2 user and 2.9 system), against 33.0 minutes and 203.3 CPU-minutes on commit 74dd046. The same netlists took 27.8 minutes and 196 CPU-minutes (192.6 user and 3.5 system) on a clean clone of commit 7d8e041, and 24.5 minutes and 171 CPU-minutes (168.3 user and 3.1 system) on a clean clone of commit 41d4181, both with an empty HOME; on 7d8e041 every bench of a minute or more took 4 to 50% more thread time than on 5f4c7ec. The datasheet's table and plots regenerated from either run folder are identical to those of 5f4c7ec. The cause of the spread was not traced, and it is wider than the margin to the plan's 25 minutes (`signoff/pending`, ci_wall_time). Each bench's time below is the spans of its job folders added up (`python3 -m haber_lume.run_cost build/signoff/haber_lume`); the 74dd046 column recorded only its ten largest benches. How each transient's step and each sweep was chosen, with the figures before and after at every corner, is in `doc/simulation_cost.rst`.
 
-| Bench | Jobs | Minutes on one thread, 74dd046 | Minutes on one thread, 5f4c7ec | Minutes on one thread, 7d8e041 | Longest job on 7d8e041 (min) |
+| Bench | Jobs | Minutes on one thread, 74dd046 | Minutes on one thread, 5f4c7ec | Minutes on one thread, 41d4181 | Longest job on 41d4181 (min) |
 |---|---|---|---|---|---|
-| `cal_loop` | 5 | 31 | 42.4 | 46.7 | 11.5 |
-| `ber` | 6 | 56 | 22.3 | 28.6 | 5.5 |
-| `trim` | 35 | 27 | 18.6 | 20.3 | 1.4 |
-| `eq_ac` | 40 | 12 | 10.7 | 15.9 | 0.7 |
-| `steps` | 5 | 12 | 11.7 | 13.3 | 2.8 |
-| `training` | 5 | 11 | 11.6 | 12.1 | 2.8 |
-| `model` | 5 | 7 | 6.4 | 9.6 | 2.4 |
-| `startup` | 5 | 9 | 5.4 | 7.4 | 1.6 |
-| `ctrl_flow` | 1 | 6, on two threads | 6.5 | 7.0 | 7.0 |
-| `fault dead_startup` | 5 | not recorded | 5.3 | 6.6 | 1.5 |
-| `loops` | 5 | not recorded | 4.0 | 5.6 | 1.5 |
-| `fault trim_sign_reversed` | 5 | not recorded | 3.7 | 5.1 | 1.5 |
-| `offset` | 30 | 6 | 3.9 | 4.8 | 0.2 |
-| `trim_dac` | 35 | not recorded | 2.6 | 3.5 | 0.1 |
-| `training_slow` | 1 | not recorded | 2.0 | 2.3 | 2.3 |
-| `psrr` | 5 | not recorded | 1.8 | 2.0 | 0.5 |
-| `headroom` | 5 | not recorded | 1.4 | 1.7 | 0.4 |
-| `fault gm1_uncrossed` | 10 | not recorded | 1.1 | 1.4 | 0.2 |
-| `slicer` | 5 | not recorded | 0.7 | 0.9 | 0.3 |
-| `ctrl_tb` | 1 | not recorded | 0.0 | 0.1 | 0.1 |
+| `cal_loop` | 5 | 31 | 42.4 | 44.6 | 10.8 |
+| `ber` | 6 | 56 | 22.3 | 22.0 | 4.0 |
+| `trim` | 35 | 27 | 18.6 | 21.6 | 1.5 |
+| `steps` | 5 | 12 | 11.7 | 13.6 | 3.0 |
+| `training` | 5 | 11 | 11.6 | 11.8 | 2.7 |
+| `eq_ac` | 40 | 12 | 10.7 | 9.6 | 0.4 |
+| `model` | 5 | 7 | 6.4 | 6.8 | 1.7 |
+| `ctrl_flow` | 1 | 6, on two threads | 6.5 | 6.6 | 6.6 |
+| `fault dead_startup` | 5 | not recorded | 5.3 | 6.5 | 1.4 |
+| `startup` | 5 | 9 | 5.4 | 5.4 | 1.2 |
+| `fault trim_sign_reversed` | 5 | not recorded | 3.7 | 4.5 | 1.3 |
+| `offset` | 30 | 6 | 3.9 | 4.0 | 0.2 |
+| `loops` | 5 | not recorded | 4.0 | 3.6 | 0.9 |
+| `trim_dac` | 35 | not recorded | 2.6 | 2.8 | 0.1 |
+| `training_slow` | 1 | not recorded | 2.0 | 2.4 | 2.4 |
+| `psrr` | 5 | not recorded | 1.8 | 1.6 | 0.4 |
+| `headroom` | 5 | not recorded | 1.4 | 1.3 | 0.3 |
+| `fault gm1_uncrossed` | 10 | not recorded | 1.1 | 1.1 | 0.1 |
+| `slicer` | 5 | not recorded | 0.7 | 0.7 | 0.1 |
+| `ctrl_tb` | 1 | not recorded | 0.0 | 0.0 | 0.0 |
 | `fault ctrl_steady_low_locks` | 1 | not recorded | 0.1 | 0.0 | 0.0 |
 | `cal_mux` | 5 | not recorded | 0.0 | 0.0 | 0.0 |
-| total | 220 | | 162.3 | 195.0 | |
+| total | 220 | | 162.3 | 170.6 | |
 
 The datasheet, with the electrical characteristics of every corner, the response, code and eye plots and the pins, is `doc/datasheet.rst` (`make datasheet` regenerates its plots and table from a signoff run).
 
@@ -113,7 +113,7 @@ Two longer sweeps run outside CI and keep their output under `build/`: `make cro
 
 `make test` first draws gm_core (`make layout`, KLayout with the kit's PCells) into `build/gds/gm_core.gds`, which `signoff/gm_core.toml` checks for DRC and LVS and whose extracted netlist its `unit` bench simulates. The drawing is described in `doc/gm_core_layout.rst`.
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, Icarus Verilog, Yosys with slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `.ci/run` installs Debian's Icarus Verilog where the machine has none, and stops with a message when any other of these is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. Every row of the specification is met, and so are the project's own rows and the five locked rows of the controller. The pending list names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz), the follower's output resistance at ss_cold (155 against 150 ohm) `cal_loop`'s CPU (6.2 to 9.8 minutes a corner against about five) and CI's wall time on the last run (27.8 minutes against 25, on the netlists that took 23.1), the supply rejection from 10 to 100 MHz at full-scale trim (29.0 dB at ff_hot against 50.7 dB at trim 0), the ff_hot code of `cal_loop`, which moved by one step when its step was halved (`doc/simulation_cost.rst`), and the five misses of `make training-map`. Both configurations end SIGNOFF PASS in the run above.
+`make test` is what CI runs (`.ci/run`). The project needs these tools on the machine, which the chip image provides: ngspice 45 with OSDI, OpenVAF (`make model` compiles `model/haber_lume.va` into `build/model/`), KLayout, Icarus Verilog, Yosys with slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `.ci/run` installs Debian's Icarus Verilog where the machine has none, and stops with a message when any other of these is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. Every row of the specification is met, and so are the project's own rows and the five locked rows of the controller. The pending list names the project's open items: the drawn core's eqp,eqn wiring, which is over its budget and out of reach after three recorded attempts (`doc/notes/gm_core_eq_coupling.rst`), the tenfold stretch row (`doc/trade.rst`), the slicer's tails at the ss_hot_fast_rc crossing (`doc/crossings.rst`), budgets of the plan that are missed without a row failing: the post_amp's output pole (202 to 257 MHz against 250 MHz), the follower's output resistance at ss_cold (155 against 150 ohm) `cal_loop`'s CPU (6.2 to 9.8 minutes a corner against about five) and CI's wall time (23.1 to 27.8 minutes over three runs of the same netlists against 25), the supply rejection from 10 to 100 MHz at full-scale trim (29.0 dB at ff_hot against 50.7 dB at trim 0), the ff_hot code of `cal_loop`, which moved by one step when its step was halved (`doc/simulation_cost.rst`), and the five misses of `make training-map`. Both configurations end SIGNOFF PASS in the run above.
 
 ## Layout of the repository
 
